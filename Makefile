@@ -29,3 +29,36 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# DWA logic through d_cosim
+# ------------------------------------------------------------------------------
+DWA_RTL := rtl/dwa_cosim.sv rtl/dwa.sv
+
+cosim: build/cosim/dwa_cosim.so
+
+# vlnggen names its library after a .v source and exits 0 on failure, so the
+# library is renamed from .so here and its presence is the test.
+build/cosim/dwa_cosim.so: $(DWA_RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(DWA_RTL:%=../../%) > vlnggen.log 2>&1
+	@test -f build/cosim/.so || { echo "vlnggen built no library (see build/cosim/vlnggen.log)"; exit 1; }
+	mv build/cosim/.so $@
+
+# ------------------------------------------------------------------------------
+# DWA reset test in Icarus
+# ------------------------------------------------------------------------------
+.PHONY: dwa-reset
+
+dwa-reset: build/dwa/dwa_reset.vvp
+	vvp -n $< | tee build/dwa/dwa_reset.log
+	@grep -q '^unknown_outputs = 0$$' build/dwa/dwa_reset.log
+
+build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa.sv
+	@mkdir -p build/dwa
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# DWA interface buffers
+# ------------------------------------------------------------------------------
+netlists: build/xschem/dwaio.spice

@@ -86,9 +86,14 @@ class Schematic:
         self._device(f"{KIT}/res_high_po.sym", "res_high_po", name, {"P": plus, "M": minus, "B": body},
                      f"W={w:g}\nL={l:g}\nmodel=res_high_po\nspiceprefix=X\nmult=1", comment)
 
-    def wire(self, name, net, farads, comment="wire estimate"):
+    def wire(self, name, net, farads, comment="wire estimate", ground=None):
         """Estimated routing load to ground, until the block is drawn and extracted."""
-        self._device("capa.sym", "capa", name, {"p": net, "m": "AVSS" if "AVSS" in self.ports else "VSS"},
+        if ground is None:
+            ground = "AVSS" if "AVSS" in self.ports else "VSS"
+        # xschem netlists the instance name as is, so it must start with C
+        if not name.lower().startswith("c"):
+            name = "C" + name
+        self._device("capa.sym", "capa", name, {"p": net, "m": ground},
                      f"m=1\nvalue={farads}\nfootprint=1206\ndevice=\"wire load\"", comment)
 
     # composite helpers
