@@ -8,7 +8,7 @@ CONFIG   := signoff/labdsm.toml
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists cosim test signoff main clean
+.PHONY: all schematics netlists cosim test
 .DELETE_ON_ERROR:
 
 all: netlists cosim
@@ -62,3 +62,11 @@ build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa.sv
 # DWA interface buffers
 # ------------------------------------------------------------------------------
 netlists: build/xschem/dwaio.spice
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: netlists cosim
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) -s dwa-reset
+	for config in signoff/labdsm.toml; do signoff run $$config || exit 1; done

@@ -12,6 +12,8 @@ def running_sinc3(values, length=32):
     Only outputs whose whole window lies inside the record are returned.
     """
     values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("the record holds a value that is not a finite number")
     if length < 1 or values.size < 3 * (length - 1) + 1:
         raise MeasureError(f"a running sinc3 of length {length} needs at least {3 * (length - 1) + 1} samples")
     window = np.ones(length) / length
