@@ -75,9 +75,17 @@ cpad1 dout1 0 1p
 cpad2 dout2 0 1p
 cpad3 dout3 0 1p
 
+* ------------------------------------------------------------------------------
+* Delay from P1 falling to SEL at the DAC inverters
+* ------------------------------------------------------------------------------
+* Cycle 1 turns units 0 to 2 off and units 3 to 7 on.
+.meas tran sel_off trig v(p1) val='vdd / 2' fall=2 targ v(selb0) val='dvdd / 2' rise=1 td=period
+.meas tran sel_on  trig v(p1) val='vdd / 2' fall=2 targ v(selb7) val='dvdd / 2' fall=1 td=period
+.meas tran sel_delay_ns param='max(sel_off, sel_on) * 1e9'
+
 .save v(dvdd) v(p1) v(selb0) v(selb1) v(selb2) v(selb3) v(selb4) v(selb5) v(selb6) v(selb7)
 +     v(dout0) v(dout1) v(dout2) v(dout3)
-.tran 0.1n '14 * period'
+.tran 1n '14 * period'
 
 .control
 set num_threads=1
@@ -87,7 +95,7 @@ linearize v(dvdd) v(p1) v(selb0) v(selb1) v(selb2) v(selb3) v(selb4) v(selb5) v(
 * Expected rotation
 * Units are checked 6 ns after P1 falls, ahead of the earliest P2D, and again
 * 300 ns later to catch a late glitch.
-let step     = 0.1e-9
+let step     = 1e-9
 let period   = 781.25e-9
 let half     = v(dvdd)[0] / 2
 let pointer  = 0
@@ -151,5 +159,8 @@ let code = code + (v(selb0)[index] lt half) + (v(selb1)[index] lt half) + (v(sel
 let code = code + (v(selb4)[index] lt half) + (v(selb5)[index] lt half) + (v(selb6)[index] lt half) + (v(selb7)[index] lt half)
 let failures = failures + code
 echo "failures = $&failures"
+
+* Batch mode would run the .tran line a second time
+quit
 .endc
 .end
