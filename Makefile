@@ -1,7 +1,7 @@
 # ==============================================================================
 # Makefile    builds, simulates and signs off labdsm
 # ==============================================================================
-CELLS    := ota1 ota2 bias dac1 dac2 trim comparator ladder clockgen
+CELLS    := ota1 ota2 bias dac1 dac2 trim comparator ladder clockgen dwaio
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/labdsm.toml
