@@ -5,22 +5,21 @@ CELLS    := ota1 ota2 bias dac1 dac2 trim comparator ladder clockgen dwaio
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/labdsm.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all schematics netlists cosim test
+.PHONY: all setup netlists cosim sine test
 .DELETE_ON_ERROR:
 
-all: netlists cosim
+all: setup netlists cosim
+
+setup:
+	@bash tools/setup.sh
 
 # ------------------------------------------------------------------------------
 # Schematics and netlists
 # ------------------------------------------------------------------------------
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/src/%.py tools/sch.py
-	$(PYTHON) $< xschem
-
 netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when ~/.xschem is missing
@@ -59,14 +58,12 @@ build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa.sv
 	iverilog -g2012 -o $@ $^
 
 # ------------------------------------------------------------------------------
-# DWA interface buffers
+# Main job, tests and sign-off
 # ------------------------------------------------------------------------------
-netlists: build/xschem/dwaio.spice
+# The whole modulator converts the default sine at tt and prints its SINAD.
+sine: all
+	signoff sim $(CONFIG) sine --corner tt
 
-# ------------------------------------------------------------------------------
-# Tests and sign-off
-# ------------------------------------------------------------------------------
-test: netlists cosim
+test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -s dwa-reset
-	for config in signoff/labdsm.toml; do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done

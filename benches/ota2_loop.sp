@@ -4,6 +4,7 @@ ota2_loop    loop gain of ota2 with the quantizer load
 * ==============================================================================
 .param vcm  = 0.9
 .param vicm = 0.9
+.option reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies, references and phases

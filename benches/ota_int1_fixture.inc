@@ -1,6 +1,7 @@
 * ==============================================================================
 * ota_int1_fixture.inc    ota1 in its integrating phase, loop broken
 * ==============================================================================
+.option reltol=1e-4
 
 * ------------------------------------------------------------------------------
 * Supplies and references

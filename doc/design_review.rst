@@ -1,0 +1,200 @@
+.. ==============================================================================
+.. design_review.rst    review findings of labdsm and where each is shown
+.. ==============================================================================
+
+Design review
+=============
+
+The plan of labdsm was reviewed before any design work by reviewers who had
+only the specification and the plan, and it was fixed before the first
+circuit was drawn. Two later cases came from a second reading of the plan.
+Further findings came from the first whole-modulator runs. Each row below
+gives the failing case, its severity, the fix, and the bench or run that
+shows it. A row whose bench is not built yet names the step that will build
+it, and its open part stands in signoff/pending.
+
+1. Findings on the plan
+-----------------------
+
+The table lists the findings on the plan in the order they were raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - R1
+     - The summing-node common mode of int1 settles at twice VCM less the
+       input common mode, so ota1 sees 0.85 to 0.95 V. An NMOS pair with
+       0.65 to 0.75 V of VGS at ss_cold and 1.62 V leaves too little for
+       its tail, and the gain row fails first.
+     - serious
+     - Every ota1 budget holds from 0.85 to 0.95 V of input common mode.
+     - ota1_loop runs both ends and prints the worse, at every corner
+       (ota1_dc_gain, ota1_stability). The dcsteps run at ss_cold with the
+       input common mode 50 mV high belongs to the crossings outside CI and
+       is not run yet.
+   * - R2
+     - 100 kOhm beside the 10 uA bias source took 5.5 to 7.5 uA, so the
+       OTAs ran at a fraction of their current that changed 2:1 over
+       corners.
+     - serious
+     - IBIAS comes from 10 uA with 10 MOhm in parallel.
+     - Every bench that holds the bias cell uses that source. The bias
+       bench prints the diode current at each corner (bias_current row,
+       within 2 % of 10 uA).
+   * - R3
+     - A ramp of 64 strobes knew each threshold to about 6 mV, so a 30 mV
+       error could read 24 mV and pass the quarter-step row.
+     - serious
+     - Each threshold is found by bisection on a DC input to 1 mV, from
+       both sides. The comparator offset budget is 5 mV sigma.
+     - quantizer bench (quantizer_thresholds), and the bisection test
+       against stand-in comparators with known thresholds
+       (tests/test_bisect.py).
+   * - R4
+     - Kickback of the reference pairs moves the ladder taps by tens of
+       millivolts at the strobe and shifts the outer thresholds.
+     - serious
+     - Every used tap has 1.15 pF of MIM to AVSS, and the quantizer bench
+       drives its inputs through an ota2-like source impedance.
+     - quantizer bench. The fix is not enough: the row is still missed
+       from kickback onto the inputs as well as the taps (see K1 below),
+       and the tap-voltage check in the sine run is not built.
+   * - R5
+     - OTA noise is sampled over the closed-loop bandwidth, not 10 kHz.
+       With 1 pF of Miller capacitance the sampled share is about 16 uV and
+       SNDR falls to about 83 dB.
+     - serious
+     - Cc is 4 pF per side (four 1 pF MIM units in ota1) and the budget
+       splits sampled thermal noise from flicker.
+     - ota1_loop prints the thermal density and the 20 Hz to 10 kHz
+       flicker as .noise estimates, which say so. The flicker estimate
+       exceeds its 4.5 uV share at tt; the noise budget is redone with the
+       corners.
+   * - R6
+     - A sign search stops one trim step from zero, which with the drift
+       misses the 1 mV offset row.
+     - serious
+     - The final code and its neighbour are both averaged and the smaller
+       mean is kept, each over at least 4,096 cycles.
+     - trim bench and its search test, built with the model.
+   * - R7
+     - The model would read trim values from capacitances alone, so a unit
+       moved to the wrong tap would pass.
+     - serious
+     - The model takes the signed step of each trim bit from int1
+       transients at three temperatures.
+     - trim bench with the planted trim-sign fault, built with the model.
+   * - R8
+     - 1,200 devices at about 8.8 s a cycle made the sine run alone about
+       an hour.
+     - serious
+     - At most about 1,000 devices and 3 s a cycle, one thread, settled
+       initial conditions, and only the nets a measure reads saved.
+     - The tt sine run prints its CPU seconds a cycle and its kit device
+       count, which the README reports. The device count is met (970);
+       the CPU time a cycle is not, because the comparators need reltol
+       1e-4 (K2).
+   * - R9
+     - 60 cycles from the start of a 10 us ramp left 47 after it, under the
+       50-cycle limit, with nothing to show that the common modes stay.
+     - minor
+     - The startup bench runs 100 cycles, counts from the end of the ramp,
+       and a cycle counts only if both common modes stay within 20 mV to
+       the end.
+     - startup bench (startup row), and the settling-count tests in
+       tests/test_bitstream.py.
+   * - R10
+     - The trim units were left out of the noise and PSRR budgets.
+     - minor
+     - 3.9 uV of trim kT/C is budgeted and ota1 terms are referred with
+       1.19.
+     - sndr bench, built with the model.
+   * - R11
+     - Supply-rejection shares were subtracted in decibels, although every
+       path carries the same ripple.
+     - minor
+     - The budget adds amplitudes: ota1 75 uV, all other paths 178 uV.
+     - supply_spur bench, built with the model.
+   * - R12
+     - "Within 0.1 V of AVDD" let DVDD go outside the supply range.
+     - minor
+     - DVDD is 1.62 to 1.98 V and within 0.1 V of AVDD.
+     - datasheet operating conditions, written with the datasheet.
+   * - S1
+     - The model took one ota1 gain, so at ss_cold a gain falling from
+       60 dB to 54 dB at 0.5 V of output leaves a third harmonic near
+       -74 dBc that a one-gain model cannot show. At a 6.4 kHz tone every
+       harmonic also falls outside the band.
+     - serious
+     - The model takes ota1's virtual-ground error against output voltage
+       and int1's sampled charge against input level as tables from runs at
+       each corner, and the sndr tone is 1.5 kHz.
+     - sndr bench with a run that shows the harmonics, built with the
+       model. Not built yet.
+   * - S2
+     - ota1 and dac1 drawn as two cells and joined in SPICE leave the
+       summing-node, output, phase and supply wires between them undrawn,
+       unchecked and unextracted, and the trim has no layout.
+     - serious
+     - int1 is one drawn cell that places and routes ota1, dac1 and trim,
+       with DRC, LVS and extraction, and every bench that holds int1
+       simulates its extraction.
+     - int1's analog configuration and the int1 runs, built with the
+       layout. Not built yet.
+
+2. Findings from the first whole-modulator runs
+-----------------------------------------------
+
+The first runs of the assembled modulator showed the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - K1
+     - At each strobe the eight comparators pull both ota2 outputs down by
+       up to 0.2 V and change their difference by about 0.1 V, so a code
+       of 1 or 2 came out with the second integrator at -0.7 V.
+     - serious
+     - A preamplifier or isolation at the comparator inputs, with the
+       corners.
+     - quantizer bench (quantizer_thresholds, pending).
+   * - K2
+     - At the default reltol of 1e-3 the StrongARM latch jumps to the other
+       state in a long time step just before phase 1 falls, and the SR
+       latch follows, so dac2 and the DWA register saw different codes and
+       the first sine run gave 20 dB.
+     - serious
+     - The whole-modulator decks run at reltol 1e-4, which gave no such
+       jump in 40 cycles. It costs about 8 s a cycle against 3.6 s.
+     - sine and dcsteps benches. A comparator that holds its decision at
+       the default tolerance is open (CI time).
+   * - K3
+     - ota2's second-stage PMOS carries 16.7 uA while its CMFB sink is
+       sized for 20 uA, so the CMFB gate sits below VBN and the ota2
+       output common mode settles about 15 mV below VCM.
+     - minor
+     - Match the sink to the output device, with the corners.
+     - startup bench (both common modes within 20 mV), pending.
+   * - K4
+     - The MIM units of dac1, dac2 and trim came out at about half their
+       stated value (a dac1 unit 254 fF against 500 fF), so Cs1 was 2.03 pF,
+       barely the 2 pF per side that the specification asks for, and the
+       kT/C share of the noise budget doubled.
+     - serious
+     - Each unit side is set from 2 fF/um2 with the kit's 0.15 um edge
+       growth: 15.66 um for dac1, 6.92 um for dac2, 3.31 to 13.71 um for
+       the trim units, the sizes that the ota1 and ota2 benches already
+       used for their loads.
+     - sine, dcsteps, startup and power benches, which hold the cells.

@@ -1,0 +1,51 @@
+# ==============================================================================
+# bitstream.py    DOUT codes of a whole-modulator transient
+# ==============================================================================
+import argparse
+import os
+import re
+import sys
+
+from .waves import MeasureError, codes, cycle_times, read_table
+
+BITS = ["v(dout0)", "v(dout1)", "v(dout2)", "v(dout3)"]
+
+# DOUT is registered at the fall of phase 1, so it is read late in phase 2.
+SAMPLE_PHASE = 0.85
+
+
+def arguments(description, extra=()):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--cycles", type=int, required=True)
+    parser.add_argument("--fclk", type=float, default=1.28e6)
+    parser.add_argument("--tstart", type=float, default=20e-9)
+    parser.add_argument("--supply", type=float, default=float(os.environ.get("SIGNOFF_DVDD", "1.8")))
+    for name, kind, default in extra:
+        parser.add_argument(name, type=kind, default=default, required=default is None)
+    return parser.parse_args()
+
+
+def read_codes(options, name="dout.txt"):
+    table = read_table(os.path.join(options.folder, name))
+    times = cycle_times(options.tstart, 1 / options.fclk, options.cycles, SAMPLE_PHASE)
+    return codes(table, BITS, times, options.supply)
+
+
+def cpu_seconds(folder):
+    """ngspice's analysis time (CPU seconds, from rusage) in the run's log, or None where it printed none."""
+    try:
+        with open(os.path.join(folder, "run.log")) as stream:
+            found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", stream.read())
+    except OSError:
+        return None
+    return float(found[-1]) if found else None
+
+
+def main(body):
+    try:
+        for line in body():
+            print(line)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
