@@ -34,4 +34,6 @@
 .control
 set xtrtol=7
 run
+* Batch mode would run the .tran line a second time, without the measures.
+quit
 .endc
