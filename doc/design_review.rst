@@ -98,8 +98,8 @@ The table lists the findings on the plan in the order they were raised.
        initial conditions, and only the nets a measure reads saved.
      - The tt sine run prints its CPU seconds a cycle and its kit device
        count, which the README reports. The device count is met (970);
-       the CPU time a cycle is not, because the comparators need reltol
-       1e-4 (K2).
+       the CPU time a cycle is not (7.3 s in the CI run), because the
+       comparators need reltol 1e-4 (K2).
    * - R9
      - 60 cycles from the start of a 10 us ramp left 47 after it, under the
        50-cycle limit, with nothing to show that the common modes stay.
@@ -177,13 +177,15 @@ The first runs of the assembled modulator showed the cases below.
        the first sine run gave 20 dB.
      - serious
      - The whole-modulator decks run at reltol 1e-4, which gave no such
-       jump in 40 cycles. It costs about 8 s a cycle against 3.6 s.
+       jump in 40 cycles. The tt sine run of CI took 7.3 s a cycle
+       against 3.6 s.
      - sine and dcsteps benches. A comparator that holds its decision at
        the default tolerance is open (CI time).
    * - K3
      - ota2's second-stage PMOS carries 16.7 uA while its CMFB sink is
        sized for 20 uA, so the CMFB gate sits below VBN and the ota2
-       output common mode settles about 15 mV below VCM.
+       output common mode settled at 0.885 V, 15 mV below VCM, in a
+       40-cycle tt run of the dcsteps deck at -0.48 V.
      - minor
      - Match the sink to the output device, with the corners.
      - startup bench (both common modes within 20 mV), pending.

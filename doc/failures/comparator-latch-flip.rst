@@ -25,7 +25,7 @@ not a property of the circuit, which holds its state at tight tolerances.
 
 The whole-modulator decks now run at reltol 1e-4. That gave the same code
 at the strobe, at the end of the cycle and in the DWA register in every one
-of 40 cycles, but it costs about 8 CPU seconds a cycle instead of 3.6. A
+of 40 cycles, but the tt sine run of CI took 7.3 CPU seconds a cycle instead of 3.6. A
 comparator whose hold state survives the default tolerance, for example
 one that resets right after it decides and keeps the code in the SR latch
 alone, is the planned way back to the faster runs.
