@@ -24,7 +24,7 @@ def run():
     options = arguments("bitstream mean of a DC input", [("--vdc", float, float(os.environ.get("SIGNOFF_VDC", "nan")))])
     if not np.isfinite(options.vdc):
         raise MeasureError("the DC input is not given (SIGNOFF_VDC or --vdc)")
-    # a mean of exact DAC steps differs from the input only by rounding below 1e-6 %
+    # drop the floating-point residue of summed DAC steps, so an exact mean reads 0
     error = round(mean_error_pct(dac_volts(read_codes(options)), options.vdc), 6)
     yield figure("mean_error_pct", abs(error))
     yield figure("signed_error_pct", error)
