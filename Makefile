@@ -9,10 +9,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists cosim sine test
+.PHONY: all setup netlists layout cosim sine test
 .DELETE_ON_ERROR:
 
-all: setup netlists cosim
+all: setup netlists layout cosim
 
 setup:
 	@bash tools/setup.sh
@@ -28,6 +28,22 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/xschem/$*.log)"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Each drawn cell is one Magic script that saves CELL.mag in its working folder.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
+	@test -f $@ || { echo "magic saved no cell $* (see build/layout/$*.log)"; exit 1; }
+
+build/layout/int1.mag: build/layout/ota1.mag build/layout/dac1.mag build/layout/trim.mag
 
 # ------------------------------------------------------------------------------
 # DWA logic through d_cosim
@@ -56,6 +72,25 @@ dwa-reset: build/dwa/dwa_reset.vvp
 build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa.sv
 	@mkdir -p build/dwa
 	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# Crossings outside CI
+# ------------------------------------------------------------------------------
+# The shortest bench of each block at the corners that the specification's
+# ranges allow beyond CI's, and the whole modulator at ss_cold with its input
+# common mode 50 mV high. Logs are in build/crossings/.
+CROSSINGS        := ff_hot_low,ss_hot_lowrc,ff_cold_highrc
+CROSSING_BENCHES := bias clockgen ota1_loop ota2_loop quantizer dwa_cosim cmfb_step
+
+.PHONY: crossings
+
+crossings: all
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 1 -j 3 \
+	        > build/crossings/$$bench.log 2>&1 || exit 1; done
+	signoff sim sweeps/crossings.toml dcsteps --corner ss_cold --at vicm=0.95 -j 3 \
+	    > build/crossings/dcsteps_vicm.log 2>&1
 
 # ------------------------------------------------------------------------------
 # Main job, tests and sign-off

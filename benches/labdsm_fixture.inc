@@ -11,6 +11,7 @@
 .param tclk   = {1 / fclk}
 .param tstart = 20n
 .param vcm    = 0.9
+.param vicm   = {vcm}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -28,8 +29,8 @@ rbias  avdd ibias 10meg
 * ------------------------------------------------------------------------------
 * Input, 1 kOhm per side
 * ------------------------------------------------------------------------------
-vinp   srcp 0 sin({vcm + vdc / 2} {amp / 2} {fin} {tstart} 0 {phase})
-vinn   srcn 0 sin({vcm - vdc / 2} {-amp / 2} {fin} {tstart} 0 {phase})
+vinp   srcp 0 sin({vicm + vdc / 2} {amp / 2} {fin} {tstart} 0 {phase})
+vinn   srcn 0 sin({vicm - vdc / 2} {-amp / 2} {fin} {tstart} 0 {phase})
 rinp   srcp inp 1k
 rinn   srcn inn 1k
 
