@@ -187,8 +187,9 @@ The first runs of the assembled modulator showed the cases below.
        output common mode settled at 0.885 V, 15 mV below VCM, in a
        40-cycle tt run of the dcsteps deck at -0.48 V.
      - minor
-     - Match the sink to the output device, with the corners.
-     - startup bench (both common modes within 20 mV), pending.
+     - The sinks are W 6.67 at L 1, 16.7 uA at VBN like the output PMOS.
+     - cmfb_step bench (cmfb2_final_mv), -0.46 mV at tt against -14.7 mV
+       before, and the startup bench.
    * - K4
      - The MIM units of dac1, dac2 and trim came out at about half their
        stated value (a dac1 unit 254 fF against 500 fF), so Cs1 was 2.03 pF,

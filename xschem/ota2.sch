@@ -16,7 +16,7 @@ output resistance, about 360 kOhm} -100 -100 0 0 0.2 0.2 {}
 T {mirror of VBN, L as the diode, 20 uA} 20 290 0 0 0.2 0.2 {}
 T {mirror of the loads by gate,
 1.67 x load, 16.7 uA} -840 -400 0 0 0.2 0.2 {}
-T {CMFB gate, 20 uA at VBN} -570 340 0 0 0.2 0.2 {}
+T {CMFB gate, 16.7 uA at VBN to match the output PMOS} -570 340 0 0 0.2 0.2 {}
 T {zero near the output pole, about 4.8 kOhm} -500 -260 0 0 0.2 0.2 {}
 T {Miller units, 1 pF each} -390 -30 0 0 0.2 0.2 {}
 T {VBN route from the bias cell} -800 80 0 0 0.2 0.2 {}
@@ -245,12 +245,12 @@ spiceprefix=X}
 C {lab_pin.sym} 600 -300 0 1 {name=l16 sig_type=std_logic lab=AVDD}
 C {sky130_fd_pr/nfet_01v8.sym} -580 300 0 1 {name=MSINKP
 L=1
-W=8
+W=6.67
 nf=2
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=0.967
+as=0.967
+pd=7.25
+ps=7.25
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
@@ -261,12 +261,12 @@ C {lab_pin.sym} -560 300 0 1 {name=l17 sig_type=std_logic lab=CMC}
 C {lab_pin.sym} -600 300 0 0 {name=l18 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 580 300 0 0 {name=MSINKN
 L=1
-W=8
+W=6.67
 nf=2
-ad=1.16
-as=1.16
-pd=8.58
-ps=8.58
+ad=0.967
+as=0.967
+pd=7.25
+ps=7.25
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
