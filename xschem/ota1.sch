@@ -19,7 +19,6 @@ T {mirror of the loads by gate,
 T {CMFB gate, 62.5 uA at VBN} -570 340 0 0 0.2 0.2 {}
 T {zero near the output pole, about 1.6 kOhm} -500 -260 0 0 0.2 0.2 {}
 T {Miller units, 1 pF each} -390 -30 0 0 0.2 0.2 {}
-T {VBN route from the bias cell} -800 80 0 0 0.2 0.2 {}
 T {refresh in P1} 1090 -330 0 0 0.2 0.2 {}
 T {share in P2} 1090 -20 0 0 0.2 0.2 {}
 T {CM refresh, 0.25 pF} 1235 -110 0 0 0.2 0.2 {}
@@ -33,9 +32,6 @@ N -900 440 600 440 {lab=AVSS}
 N -600 330 -600 440 {lab=AVSS}
 N 0 270 0 440 {lab=AVSS}
 N 600 330 600 440 {lab=AVSS}
-N -820 50 -820 440 {lab=AVSS}
-N -900 -40 -820 -40 {lab=VBN}
-N -820 -40 -820 -10 {lab=VBN}
 N -120 240 -40 240 {lab=VBN}
 N -200 -270 -200 70 {lab=X1P}
 N -200 -200 -120 -200 {lab=X1P}
@@ -112,11 +108,6 @@ C {ipin.sym} -900 120 0 0 {name=p9 lab=P2}
 C {ipin.sym} -900 160 0 0 {name=p10 lab=P2B}
 C {iopin.sym} -900 -440 0 1 {name=p11 lab=AVDD}
 C {iopin.sym} -900 440 0 1 {name=p12 lab=AVSS}
-C {capa.sym} -820 20 0 0 {name=CVBN
-m=1
-value=20f
-footprint=1206
-device="wire load"}
 C {sky130_fd_pr/nfet_01v8.sym} -20 240 0 0 {name=MTAIL
 L=1
 W=20
