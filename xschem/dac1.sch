@@ -262,13 +262,6 @@ C {lab_pin.sym} 1620 120 0 0 {name=l26 sig_type=std_logic lab=VCM}
 T {top plate to VCM, opens first} 1550 140 0 0 0.25 0.25 {}
 
 N 1920 0 2160 0 {lab=TOPP}
-C {capa.sym} 2160 30 0 0 {name=CWP
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2160 60 0 0 {name=l27 sig_type=std_logic lab=AVSS}
-T {top-plate bus estimate} 2100 90 0 0 0.25 0.25 {}
 
 N 2160 0 2340 0 {lab=TOPP}
 N 2340 30 2340 0 {lab=TOPP}
@@ -318,13 +311,6 @@ N 2680 120 2680 220 {lab=SUMP}
 N 2600 220 2680 220 {lab=SUMP}
 N 2680 120 2780 120 {lab=SUMP}
 N 2780 120 2870 120 {lab=SUMP}
-C {capa.sym} 2780 150 0 0 {name=CSP
-m=1
-value=30f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 2780 180 0 0 {name=l32 sig_type=std_logic lab=AVSS}
-T {summing-node route estimate} 2620 270 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 120 3 0 {name=XIP[0:15]
 model=cap_mim_m3_1
 W=15.66
@@ -334,22 +320,9 @@ spiceprefix=X}
 T {integrating unit, top plate on the summing node} 2820 20 0 0 0.25 0.25 {}
 N 2930 120 3040 120 {lab=OUTP}
 N 3040 120 3100 120 {lab=OUTP}
-C {capa.sym} 3040 150 0 0 {name=COP
-m=1
-value=30f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 3040 180 0 0 {name=l33 sig_type=std_logic lab=AVSS}
-T {output route estimate} 2980 300 0 0 0.25 0.25 {}
 
 N 3500 120 3560 120 {lab=OUTN}
 N 3560 120 3670 120 {lab=OUTN}
-C {capa.sym} 3560 150 0 1 {name=CON
-m=1
-value=30f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 3560 180 0 1 {name=l34 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 120 1 1 {name=XIN[0:15]
 model=cap_mim_m3_1
 W=15.66
@@ -361,12 +334,6 @@ N 3820 120 3920 120 {lab=SUMN}
 N 3920 120 3920 220 {lab=SUMN}
 N 3920 220 4000 220 {lab=SUMN}
 N 3920 120 3960 120 {lab=SUMN}
-C {capa.sym} 3820 150 0 1 {name=CSN
-m=1
-value=30f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 3820 180 0 1 {name=l35 sig_type=std_logic lab=AVSS}
 
 N 4260 30 4260 0 {lab=TOPN}
 N 3960 30 3960 0 {lab=TOPN}
@@ -410,12 +377,6 @@ C {lab_pin.sym} 4160 60 0 0 {name=l38 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3860 60 0 0 {name=l39 sig_type=std_logic lab=AVDD}
 
 N 4260 0 4440 0 {lab=TOPN}
-C {capa.sym} 4440 30 0 1 {name=CWN
-m=1
-value=20f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 4440 60 0 1 {name=l40 sig_type=std_logic lab=AVSS}
 
 N 4440 0 4680 0 {lab=TOPN}
 N 4980 30 4980 0 {lab=TOPN}

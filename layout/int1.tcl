@@ -1,0 +1,198 @@
+# ==============================================================================
+# int1.tcl    layout of the first integrator from ota1, dac1 and trim
+# ==============================================================================
+# dac1 sits at the origin. ota1 lies to its right and trim, mirrored left to
+# right, to its left, both with their axes on y = -16, midway between the
+# dac1 summing buses. Every port of int1 is an m3 line ending on the bottom
+# edge y = -70.
+
+drc off
+if {[file exists int1.mag]} {file delete int1.mag}
+
+# ------------------------------------------------------------------------------
+# Pins of the subcells
+# ------------------------------------------------------------------------------
+# centres in um, read from the port labels
+proc pins {cell names} {
+    load $cell
+    select top cell
+    set found {}
+    foreach name $names {
+        findlabel $name
+        lassign [box values] x1 y1 x2 y2
+        dict set found $name [list [expr {($x1 + $x2) / 400.0}] [expr {($y1 + $y2) / 400.0}]]
+    }
+    return $found
+}
+set bottom {VCM P1 P1B P2 P2B}
+set ota  [pins ota1 [concat $bottom VBN INP INN OUTP OUTN AVDD AVSS]]
+set trim [pins trim [concat $bottom P1D P1DB P2D P2DB T14 T16 T18 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 \
+                            SUMP SUMN AVDD AVSS]]
+set dac  [pins dac1 {INP INN OUTP OUTN VCM VREFP VREFN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
+                     P1 P1B P1D P1DB P2 P2B P2D P2DB AVDD AVSS}]
+
+load int1
+box 0 0 0 0
+
+# ------------------------------------------------------------------------------
+# Drawing units
+# ------------------------------------------------------------------------------
+proc r {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc sq {layer x y half} {
+    r $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via {kind x y} {
+    switch $kind {
+        v1 { sq via1 $x $y 0.13; r m1 [expr {$x-0.16}] [expr {$y-0.2}] [expr {$x+0.16}] [expr {$y+0.2}]
+             r m2 [expr {$x-0.16}] [expr {$y-0.2}] [expr {$x+0.16}] [expr {$y+0.2}] }
+        v2 { sq via2 $x $y 0.14; r m2 [expr {$x-0.2}] [expr {$y-0.14}] [expr {$x+0.2}] [expr {$y+0.14}]
+             sq m3 $x $y 0.17 }
+        v3 { sq via3 $x $y 0.16; sq m3 $x $y 0.2; sq m4 $x $y 0.2 }
+    }
+}
+
+proc h {layer x1 x2 y w} { r $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc v {layer x y1 y2 w} { r $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+proc place {cell orient x y} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    getcell $cell {*}$orient child 0 0
+}
+
+# ------------------------------------------------------------------------------
+# Subcells
+# ------------------------------------------------------------------------------
+set axis -16.0
+set xo   215.0
+set xt   -40.0
+set edge -70.0
+place dac1 {} 0 0
+place ota1 {} $xo $axis
+place trim h $xt $axis
+
+# absolute pin centre of a subcell pin
+proc at {cell name} {
+    global ota trim dac xo xt axis
+    switch $cell {
+        ota1 { lassign [dict get $ota $name] x y; return [list [expr {$xo + $x}] [expr {$axis + $y}]] }
+        trim { lassign [dict get $trim $name] x y; return [list [expr {$xt - $x}] [expr {$axis + $y}]] }
+        dac1 { return [dict get $dac $name] }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Summing nodes
+# ------------------------------------------------------------------------------
+# The dac1 buses run on m4 at y -15 (SUMP) and -17 (SUMN) from x 11 to 160.
+# Each side leaves its bus on m4, turns onto m3 and runs to its pin. With
+# ota1 and trim centred between the buses, the p and n routes to each have
+# the same length.
+foreach {net ybus lane pin} {SUMP -15.0 205.0 INN SUMN -17.0 207.0 INP} {
+    lassign [at ota1 $pin] xp yp
+    h m4 159.0 [expr {$lane + 0.2}] $ybus 1.6
+    via v3 $lane $ybus
+    v m3 $lane $ybus [expr {$yp + ($yp > $ybus ? 0.2 : -0.2)}] 0.4
+    h m3 [expr {$lane - 0.2}] $xp $yp 0.4
+    via v2 $xp $yp
+}
+foreach {net ybus} {SUMP -15.0 SUMN -17.0} {
+    lassign [at trim $net] xp yp
+    h m4 12.0 -36.2 $ybus 1.6
+    via v3 -36.0 $ybus
+    v m3 -36.0 $ybus [expr {$yp + ($yp > $ybus ? 0.2 : -0.2)}] 0.4
+    h m3 -35.8 $xp $yp 0.4
+    via v2 $xp $yp
+}
+
+# outputs from the dac1 spines on its right edge, mirrors of the left ones
+foreach net {OUTP OUTN} {
+    set spine [expr {171.0 - [lindex [at dac1 $net] 0]}]
+    lassign [at ota1 $net] xp yp
+    via v2 $spine $yp
+    h m2 $spine $xp $yp 0.3
+}
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+# The rails of ota1 (AVDD on top, AVSS on the axis) and of trim run to the
+# cells' far ends, where they turn down to the buses.
+set xe [expr {$xo + 182.0}]
+lassign [at ota1 AVDD] x yd
+h m3 [expr {$xe - 1.0}] [expr {$xe + 3.7}] $yd 0.6
+v m3 [expr {$xe + 3.5}] $yd $edge 0.4
+lassign [at ota1 AVSS] x ys
+h m3 [expr {$xe - 1.0}] [expr {$xe + 2.2}] $ys 0.6
+v m3 [expr {$xe + 2.0}] $ys $edge 0.4
+set xf [expr {$xt - 90.0}]
+lassign [at trim AVSS] x ys
+h m3 $xf [expr {$xf - 1.2}] $ys 0.6
+v m3 [expr {$xf - 1.0}] $ys $edge 0.4
+lassign [at trim AVDD] x yd
+h m3 $xf [expr {$xf - 2.7}] $yd 0.6
+v m3 [expr {$xf - 2.5}] $yd $edge 0.4
+
+# ------------------------------------------------------------------------------
+# Bottom pins of the subcells down to the edge
+# ------------------------------------------------------------------------------
+# dac1 pins are m3 lines already. ota1 and trim pins are m1 and step up to
+# m3 just below their cells.
+set drops {}
+foreach net [dict keys $dac] { if {$net ni {AVDD AVSS}} { lappend drops dac1 $net } }
+lappend drops dac1 AVDD dac1 AVSS
+foreach net [dict keys $trim] { if {$net ni {SUMP SUMN AVDD AVSS}} { lappend drops trim $net } }
+foreach net [concat $bottom VBN] { lappend drops ota1 $net }
+
+set ends {}
+foreach {cell net} $drops {
+    lassign [at $cell $net] x y
+    if {$cell eq "dac1"} {
+        set y [expr {$y - 0.2}]
+    } else {
+        set y [expr {$y - 0.2}]
+        v m1 $x $y [expr {$y - 1.0}] 0.3
+        set y [expr {$y - 0.8}]
+        via v1 $x $y
+        via v2 $x $y
+    }
+    v m3 $x $y $edge 0.34
+    dict lappend ends $net $x
+}
+dict lappend ends AVDD [expr {$xe + 3.5}] [expr {$xf - 2.5}]
+dict lappend ends AVSS [expr {$xe + 2.0}] [expr {$xf - 1.0}]
+
+# ------------------------------------------------------------------------------
+# Buses for the nets that the subcells share
+# ------------------------------------------------------------------------------
+set y -58.0
+foreach net {VCM P1 P1B P2 P2B P1D P1DB P2D P2DB AVDD AVSS} {
+    set xs [lsort -real [dict get $ends $net]]
+    h m2 [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] $y 0.26
+    foreach x $xs { via v2 $x $y }
+    set y [expr {$y - 0.9}]
+}
+
+# ------------------------------------------------------------------------------
+# Ports in the order of int1.sp
+# ------------------------------------------------------------------------------
+set index 1
+foreach net {INP INN OUTP OUTN VCM VREFP VREFN T14 T16 T18
+             SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
+             TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+             P1 P1B P1D P1DB P2 P2B P2D P2DB VBN AVDD AVSS} {
+    set x [lindex [dict get $ends $net] 0]
+    r m3 [expr {$x - 0.17}] $edge [expr {$x + 0.17}] [expr {$edge + 0.4}]
+    label $net c m3
+    port make $index
+    incr index
+}
+
+save int1
+quit -noprompt
