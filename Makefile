@@ -45,6 +45,16 @@ build/layout/%.mag: layout/%.tcl
 
 build/layout/int1.mag: build/layout/ota1.mag build/layout/dac1.mag build/layout/trim.mag
 
+# The picture of int1 in the README is made from its GDS with KLayout.
+PYTHON_EXE ?= python3
+
+.PHONY: layout-png
+
+layout-png: build/layout/int1.mag
+	cd build/layout && echo 'load int1; gds write int1.gds; quit -noprompt' | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) > int1_gds.log 2>&1
+	$(PYTHON_EXE) tools/layout_png.py build/layout/int1.gds int1 doc/int1_layout.png --width 900 --height 380
+
 # ------------------------------------------------------------------------------
 # DWA logic through d_cosim
 # ------------------------------------------------------------------------------
