@@ -19,8 +19,8 @@
 * leaves it.
 .ic v(xdut.out1p)=1.0 v(xdut.out1n)=1.0 v(xdut.out2p)=0.8 v(xdut.out2n)=0.8
 +   v(xdut.xint1.sump)=0.9 v(xdut.xint1.sumn)=0.9 v(xdut.xint2.sump)=0.9 v(xdut.xint2.sumn)=0.9
-+   v(xdut.xint1.xota.cmc)=0.717 v(xdut.xint2.xota.cmc)=0.707
-+   v(xdut.xint1.xota.rtp)=0.9 v(xdut.xint1.xota.rtn)=0.9 v(xdut.xint1.xota.rbp)=0.717 v(xdut.xint1.xota.rbn)=0.717
++   v(xdut.xint1.xota_cmc)=0.717 v(xdut.xint2.xota.cmc)=0.707
++   v(xdut.xint1.xota_rtp)=0.9 v(xdut.xint1.xota_rtn)=0.9 v(xdut.xint1.xota_rbp)=0.717 v(xdut.xint1.xota_rbn)=0.717
 +   v(xdut.xint2.xota.rtp)=0.9 v(xdut.xint2.xota.rtn)=0.9 v(xdut.xint2.xota.rbp)=0.707 v(xdut.xint2.xota.rbn)=0.707
 
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)

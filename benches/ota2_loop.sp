@@ -14,7 +14,8 @@ vavss   avss    0       0
 vvcm    vcm     0       {vcm}
 vrefp   vrefp   0       1.3
 vrefn   vrefn   0       0.5
-vstrobe strobe  0       0.3
+vptail  ptail   0       0.35
+vpout   pout    0       1.4
 ibias   avdd    ibias   10u
 rbias   avdd    ibias   10meg
 xbias   ibias   vbn     avdd    avss    bias
@@ -88,23 +89,24 @@ xcsn7   sumn vrefn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 * ------------------------------------------------------------------------------
 * Quantizer load, per side
 * ------------------------------------------------------------------------------
-* eight StrongARM input gates of about 15 fF, channel on at the strobe tail level
-xmqp0   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp1   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp2   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp3   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp4   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp5   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp6   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqp7   strobe outp strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn0   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn1   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn2   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn3   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn4   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn5   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn6   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmqn7   strobe outn strobe avss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* eight comparator preamplifier input gates, in saturation at their tail and
+* load levels
+xmqp0   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp1   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp2   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp3   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp4   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp5   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp6   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqp7   pout outp ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn0   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn1   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn2   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn3   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn4   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn5   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn6   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmqn7   pout outn ptail avss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * routing to eight comparators
 cwirep  outp    0       50f

@@ -2,7 +2,7 @@
 * quantizer_bisect.inc    threshold bisection of an eight-comparator quantizer
 * ==============================================================================
 * The deck places the quantizer between nodes inp, inn, p1, th0 to th7 and
-* avdd, and defines vdd.
+* avdd, and defines vdd and the source impedance (rsource, csource).
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -11,10 +11,11 @@
 * test values of comparators 1 to 8 in rising order, so every comparator
 * decides low on the strobe before its own test. A strobe far above is then
 * followed by the test values from comparator 8 down to 1, so every
-* comparator decides high before its test.
+* comparator decides high before its test. Each value steps in with the
+* fall of P1, as the ota2 output starts to move in phase 2, so the input and
+* clock edges share their breakpoints.
 .param period  = 781.25n
 .param vcm     = 0.9
-.param rsource = 3k
 .param low1 = 0  high1 = 0
 .param low2 = 0  high2 = 0
 .param low3 = 0  high3 = 0
@@ -32,31 +33,31 @@ rclock  clock  p1   50
 
 vdiff   diff   0    pwl(
 + 0 -0.5
-+ {1*period+50n} -0.5      {1*period+52n} {low1}
-+ {2*period+50n} {low1}    {2*period+52n} {low2}
-+ {3*period+50n} {low2}    {3*period+52n} {low3}
-+ {4*period+50n} {low3}    {4*period+52n} {low4}
-+ {5*period+50n} {low4}    {5*period+52n} {low5}
-+ {6*period+50n} {low5}    {6*period+52n} {low6}
-+ {7*period+50n} {low6}    {7*period+52n} {low7}
-+ {8*period+50n} {low7}    {8*period+52n} {low8}
-+ {9*period+50n} {low8}    {9*period+52n} 0.5
-+ {10*period+50n} 0.5       {10*period+52n} {high8}
-+ {11*period+50n} {high8}   {11*period+52n} {high7}
-+ {12*period+50n} {high7}   {12*period+52n} {high6}
-+ {13*period+50n} {high6}   {13*period+52n} {high5}
-+ {14*period+50n} {high5}   {14*period+52n} {high4}
-+ {15*period+50n} {high4}   {15*period+52n} {high3}
-+ {16*period+50n} {high3}   {16*period+52n} {high2}
-+ {17*period+50n} {high2}   {17*period+52n} {high1}
++ {1*period}    -0.5      {1*period+2n}    {low1}
++ {2*period}    {low1}    {2*period+2n}    {low2}
++ {3*period}    {low2}    {3*period+2n}    {low3}
++ {4*period}    {low3}    {4*period+2n}    {low4}
++ {5*period}    {low4}    {5*period+2n}    {low5}
++ {6*period}    {low5}    {6*period+2n}    {low6}
++ {7*period}    {low6}    {7*period+2n}    {low7}
++ {8*period}    {low7}    {8*period+2n}    {low8}
++ {9*period}    {low8}    {9*period+2n}    0.5
++ {10*period}   0.5       {10*period+2n}   {high8}
++ {11*period}   {high8}   {11*period+2n}   {high7}
++ {12*period}   {high7}   {12*period+2n}   {high6}
++ {13*period}   {high6}   {13*period+2n}   {high5}
++ {14*period}   {high5}   {14*period+2n}   {high4}
++ {15*period}   {high4}   {15*period+2n}   {high3}
++ {16*period}   {high3}   {16*period+2n}   {high2}
++ {17*period}   {high2}   {17*period+2n}   {high1}
 + )
 vcm     cm     0    {vcm}
 einp    srcp   cm   diff 0  0.5
 einn    srcn   cm   diff 0 -0.5
 rinp    srcp   inp  {rsource}
 rinn    srcn   inn  {rsource}
-cinp    inp    0    1p
-cinn    inn    0    1p
+cinp    inp    0    {csource}
+cinn    inn    0    {csource}
 
 .save v(avdd) v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7)
 
@@ -64,9 +65,10 @@ cinn    inn    0    1p
 * Bisection
 * ------------------------------------------------------------------------------
 * Search m = 2(k-1) + side finds the threshold of comparator k approached from
-* a low decision (side 0) or a high one (side 1). Eight halvings take the
-* 256 mV bracket to 1 mV. A bracket end that no decision ever confirmed means
-* the threshold lies outside the bracket, and the run fails.
+* a low decision (side 0) or a high one (side 1). Seven halvings take the
+* 128 mV bracket to 1 mV. A bracket end that no decision ever confirmed means
+* the threshold lies outside the bracket, more than 0.63 steps from ideal,
+* and the run fails.
 .control
 set num_threads=1
 let ideal = vector(16)
@@ -75,8 +77,8 @@ while m lt 16
   let ideal[m] = -0.35 + 0.1 * floor(m / 2)
   let m = m + 1
 end
-let below     = ideal - 0.128
-let above     = ideal + 0.128
+let below     = ideal - 0.064
+let above     = ideal + 0.064
 let trial     = vector(16)
 let choice    = vector(16)
 let seenlow   = vector(16) * 0
@@ -84,7 +86,7 @@ let seenhigh  = vector(16) * 0
 let failed    = 0
 
 let pass = 0
-while pass lt 8
+while pass lt 7
   let trial = (below + above) / 2
   let value = trial[0]
   alterparam low1 = $&value
@@ -119,7 +121,7 @@ while pass lt 8
   let value = trial[15]
   alterparam high8 = $&value
   reset
-  tran 97.65625n 14.0625u
+  tran 97.65625n 14.0625u 0 390.625n
   linearize
   let supply = v(avdd)[0]
 
@@ -159,12 +161,12 @@ while pass lt 8
 end
 
 if vecmin(seenlow) eq 0
-  echo error: a threshold lies more than 127 mV below ideal
+  echo error: a threshold lies more than 63 mV below ideal
   print seenlow
   quit 1
 end
 if vecmin(seenhigh) eq 0
-  echo error: a threshold lies more than 127 mV above ideal
+  echo error: a threshold lies more than 63 mV above ideal
   print seenhigh
   quit 1
 end

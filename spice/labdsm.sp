@@ -18,7 +18,7 @@ xint1  INP INN OUT1P OUT1N VCM VREFP VREFN T14 T16 T18
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB VBN AVDD AVSS int1
 xint2  OUT1P OUT1N OUT2P OUT2N VCM VREFP VREFN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB VBN AVDD AVSS int2
-xquant OUT2P OUT2N VREFP VREFN P1 TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T14 T16 T18
+xquant OUT2P OUT2N VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T14 T16 T18
 +      AVDD AVSS quantizer
 
 * ------------------------------------------------------------------------------

@@ -4,11 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {comparator} -540 -660 0 0 0.6 0.6 {}
-T {StrongARM latch with reference pair, NAND SR latch and output drivers} -540 -610 0 0 0.3 0.3 {}
+T {comparator} -1560 -660 0 0 0.6 0.6 {}
+T {preamplifier, StrongARM latch, NAND SR latch and output drivers} -1560 -610 0 0 0.3 0.3 {}
+T {preamplifier} -1300 -540 0 0 0.4 0.4 {}
 T {StrongARM latch} -120 -540 0 0 0.4 0.4 {}
 T {NAND SR latch} 880 -540 0 0 0.4 0.4 {}
 T {output drivers} 1600 -540 0 0 0.4 0.4 {}
+T {80 kOhm, 0.4 V drop,
+gain about 3.7} -1540 -360 0 0 0.2 0.2 {}
+T {each pair compares one input with its own tap,
+so both pairs sit near balance at the threshold
+and the ota2 common mode cancels} -1560 -230 0 0 0.2 0.2 {}
+T {8 um2 a device, 2.4 mV offset sigma
+for the four together} -1560 -60 0 0 0.2 0.2 {}
+T {5 uA tails, half the
+bias diode at equal L} -1560 70 0 0 0.2 0.2 {}
+T {the latch kicks only OP and ON,
+the static stage keeps the kick
+off the inputs and the taps} -800 -330 0 0 0.2 0.2 {}
 T {reset while CLK is low} -500 -480 0 0 0.2 0.2 {}
 T {reset while CLK is low} 300 -480 0 0 0.2 0.2 {}
 T {cross-coupled load} -60 -480 0 0 0.2 0.2 {}
@@ -17,13 +30,12 @@ from the last decision is left as
 hysteresis} -420 -330 0 0 0.2 0.2 {}
 T {cross-coupled,
 fast regeneration} -420 -240 0 0 0.2 0.2 {}
-T {input and reference pairs match,
-4 um2 per device for offset} -400 -40 0 0 0.2 0.2 {}
-T {the pairs cross at the drains, so X - Y
-follows (INP - INN) - (REFP - REFN)} 150 -40 0 0 0.2 0.2 {}
+T {offset divided by the preamplifier gain} -400 -40 0 0 0.2 0.2 {}
 T {tail switch, fast evaluation} 100 0 0 0 0.2 0.2 {}
-T {NAND, same load on LP and LN} 890 -260 0 0 0.2 0.2 {}
-T {LP falls above the threshold and sets Q} 850 -220 0 0 0.2 0.2 {}
+T {LP and LN drive the bottom device of each
+stack, so the held state loads them alike and
+leaves no hysteresis} 860 -260 0 0 0.2 0.2 {}
+T {LP falls above the threshold and sets Q} 850 -200 0 0 0.2 0.2 {}
 T {drives 20 fF in under 1 ns} 1600 -140 0 0 0.2 0.2 {}
 N -540 -420 -440 -420 {lab=AVDD}
 N -440 -420 -420 -420 {lab=AVDD}
@@ -96,8 +108,6 @@ N 1860 10 1860 40 {lab=AVSS}
 N -120 -260 -180 -260 {lab=AVSS}
 N 120 -260 180 -260 {lab=AVSS}
 N -380 -120 -320 -120 {lab=AVSS}
-N -120 -120 -60 -120 {lab=AVSS}
-N 120 -120 60 -120 {lab=AVSS}
 N 380 -120 320 -120 {lab=AVSS}
 N 660 -90 720 -90 {lab=AVSS}
 N 1340 -90 1280 -90 {lab=AVSS}
@@ -118,16 +128,12 @@ N -440 -200 -380 -200 {lab=X}
 N -380 -200 -120 -200 {lab=X}
 N -380 -200 -380 -150 {lab=X}
 N -120 -230 -120 -200 {lab=X}
-N -120 -200 -120 -150 {lab=X}
 N 440 -360 440 -200 {lab=Y}
 N 440 -200 380 -200 {lab=Y}
 N 380 -200 120 -200 {lab=Y}
 N 380 -200 380 -150 {lab=Y}
 N 120 -230 120 -200 {lab=Y}
-N 120 -200 120 -150 {lab=Y}
 N -380 -90 -380 -60 {lab=TAIL}
-N -120 -90 -120 -60 {lab=TAIL}
-N 120 -90 120 -60 {lab=TAIL}
 N 380 -90 380 -60 {lab=TAIL}
 N -380 -60 -120 -60 {lab=TAIL}
 N -120 -60 0 -60 {lab=TAIL}
@@ -136,7 +142,6 @@ N 120 -60 380 -60 {lab=TAIL}
 N 0 -60 0 -20 {lab=TAIL}
 N 580 -240 620 -240 {lab=LP}
 N 620 -390 620 -240 {lab=LP}
-N 620 -240 620 -90 {lab=LP}
 N 660 -360 820 -360 {lab=Q}
 N 660 -360 660 -120 {lab=Q}
 N 660 -60 660 -20 {lab=SETMID}
@@ -152,7 +157,6 @@ N 880 -390 860 -390 {lab=QB}
 N 1340 -60 1340 -20 {lab=RESMID}
 N 1420 -240 1380 -240 {lab=LN}
 N 1380 -390 1380 -240 {lab=LN}
-N 1380 -240 1380 -90 {lab=LN}
 N 1480 -190 1520 -190 {lab=QB}
 N 1520 -390 1520 -190 {lab=QB}
 N 1520 -190 1520 10 {lab=QB}
@@ -165,11 +169,24 @@ N 1800 -190 1800 10 {lab=Q}
 N 1840 -360 1840 -190 {lab=OUTB}
 N 1840 -190 1840 -20 {lab=OUTB}
 N 1840 -190 1900 -190 {lab=OUTB}
-C {ipin.sym} -420 -120 0 0 {name=p1 lab=INP}
-C {ipin.sym} 420 -120 0 1 {name=p2 lab=INN}
-C {ipin.sym} 160 -120 0 1 {name=p3 lab=REFP}
-C {ipin.sym} -160 -120 0 0 {name=p4 lab=REFN}
+N -1460 -150 -1460 -240 {lab=ON}
+N -1460 -240 -1390 -240 {lab=ON}
+N -1390 -240 -1320 -240 {lab=ON}
+N -1320 -240 -1320 -150 {lab=ON}
+N -1390 -300 -1390 -240 {lab=ON}
+N -1040 -150 -1040 -240 {lab=OP}
+N -1040 -240 -970 -240 {lab=OP}
+N -970 -240 -900 -240 {lab=OP}
+N -900 -240 -900 -150 {lab=OP}
+N -970 -300 -970 -240 {lab=OP}
+C {ipin.sym} -1500 -120 0 0 {name=p1 lab=INP}
+C {ipin.sym} -860 -120 0 1 {name=p2 lab=INN}
+C {ipin.sym} -1000 -120 0 1 {name=p3 lab=REFP}
+C {ipin.sym} -1360 -120 0 0 {name=p4 lab=REFN}
+C {lab_pin.sym} -420 -120 0 0 {name=l28 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 420 -120 0 1 {name=l29 sig_type=std_logic lab=ON}
 C {ipin.sym} -40 10 0 0 {name=p5 lab=CLK}
+C {ipin.sym} -1380 10 0 0 {name=p10 lab=VBN}
 C {opin.sym} 1620 -190 0 0 {name=p6 lab=OUT}
 C {opin.sym} 1900 -190 0 0 {name=p7 lab=OUTB}
 C {iopin.sym} -540 -420 0 1 {name=p8 lab=AVDD}
@@ -237,11 +254,11 @@ C {lab_wire.sym} -200 -360 2 0 {name=l4 sig_type=std_logic lab=LP}
 C {lab_wire.sym} -250 -200 0 0 {name=l5 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} -400 -120 0 0 {name=MINP
 L=0.5
-W=8
-nf=4
-ad=1.16
+W=4
+nf=2
+ad=0.58
 as=1.16
-pd=9.16
+pd=4.58
 ps=9.16
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
@@ -250,21 +267,6 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} -320 -120 0 1 {name=l6 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} -140 -120 0 0 {name=MREFN
-L=0.5
-W=8
-nf=4
-ad=1.16
-as=1.16
-pd=9.16
-ps=9.16
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} -60 -120 0 1 {name=l7 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} -20 10 0 0 {name=MTAIL
 L=0.15
 W=4
@@ -280,28 +282,13 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_wire.sym} -250 -60 0 0 {name=l8 sig_type=std_logic lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 140 -120 0 1 {name=MREFP
-L=0.5
-W=8
-nf=4
-ad=1.16
-as=1.16
-pd=9.16
-ps=9.16
-nrd="'0.29 / W'"
-nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 60 -120 0 0 {name=l9 sig_type=std_logic lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -120 0 1 {name=MINN
 L=0.5
-W=8
-nf=4
-ad=1.16
+W=4
+nf=2
+ad=0.58
 as=1.16
-pd=9.16
+pd=4.58
 ps=9.16
 nrd="'0.29 / W'"
 nrs="'0.29 / W'"
@@ -428,7 +415,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 620 10 0 0 {name=l17 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 620 10 0 0 {name=l17 sig_type=std_logic lab=LP}
 C {lab_pin.sym} 660 -40 0 1 {name=l18 sig_type=std_logic lab=SETMID}
 C {lab_pin.sym} 580 -240 0 0 {name=l19 sig_type=std_logic lab=LP}
 C {lab_wire.sym} 1000 -360 0 0 {name=l20 sig_type=std_logic lab=Q}
@@ -489,7 +476,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1380 10 0 1 {name=l22 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1380 10 0 1 {name=l22 sig_type=std_logic lab=LN}
 C {lab_pin.sym} 1340 -40 0 0 {name=l23 sig_type=std_logic lab=RESMID}
 C {lab_pin.sym} 1420 -240 0 1 {name=l24 sig_type=std_logic lab=LN}
 C {lab_wire.sym} 1000 -330 2 0 {name=l25 sig_type=std_logic lab=QB}
@@ -551,3 +538,122 @@ mult=1
 model=nfet_01v8
 spiceprefix=X}
 C {lab_pin.sym} 1750 -190 0 0 {name=l27 sig_type=std_logic lab=Q}
+C {sky130_fd_pr/res_high_po.sym} -1390 -330 0 0 {name=RLOADN
+W=0.35
+L=80
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -1390 -360 0 0 {name=l30 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -1410 -330 0 0 {name=l31 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/res_high_po.sym} -970 -330 0 0 {name=RLOADP
+W=0.35
+L=80
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} -970 -360 0 0 {name=l32 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -990 -330 0 0 {name=l33 sig_type=std_logic lab=AVSS}
+C {lab_wire.sym} -1420 -240 0 0 {name=l34 sig_type=std_logic lab=ON}
+C {lab_wire.sym} -940 -240 0 1 {name=l35 sig_type=std_logic lab=OP}
+C {sky130_fd_pr/nfet_01v8.sym} -1480 -120 0 0 {name=MPREINP
+L=1
+W=8
+nf=2
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -1460 -120 0 1 {name=l36 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -1460 -90 0 1 {name=l37 sig_type=std_logic lab=TAILA}
+C {sky130_fd_pr/nfet_01v8.sym} -1340 -120 0 0 {name=MPREREFN
+L=1
+W=8
+nf=2
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -1320 -120 0 1 {name=l38 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -1320 -90 0 1 {name=l39 sig_type=std_logic lab=TAILB}
+C {sky130_fd_pr/nfet_01v8.sym} -1020 -120 0 1 {name=MPREREFP
+L=1
+W=8
+nf=2
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -1040 -120 0 0 {name=l40 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -1040 -90 0 0 {name=l41 sig_type=std_logic lab=TAILA}
+C {sky130_fd_pr/nfet_01v8.sym} -880 -120 0 1 {name=MPREINN
+L=1
+W=8
+nf=2
+ad=1.16
+as=2.32
+pd=8.58
+ps=17.16
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -900 -120 0 0 {name=l42 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -900 -90 0 0 {name=l43 sig_type=std_logic lab=TAILB}
+C {sky130_fd_pr/nfet_01v8.sym} -1360 10 0 0 {name=MTAILA
+L=1
+W=2
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -1340 -20 0 1 {name=l44 sig_type=std_logic lab=TAILA}
+C {lab_pin.sym} -1340 10 0 1 {name=l45 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -1340 40 0 1 {name=l46 sig_type=std_logic lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 10 0 1 {name=MTAILB
+L=1
+W=2
+nf=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'"
+nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} -1020 -20 0 0 {name=l47 sig_type=std_logic lab=TAILB}
+C {lab_pin.sym} -1020 10 0 0 {name=l48 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -1020 40 0 0 {name=l49 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -980 10 0 1 {name=l50 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 -90 0 0 {name=l51 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 1380 -90 0 1 {name=l52 sig_type=std_logic lab=Q}

@@ -29,3 +29,18 @@ of 40 cycles, but the tt sine run of CI took 7.3 CPU seconds a cycle instead of 
 comparator whose hold state survives the default tolerance, for example
 one that resets right after it decides and keeps the code in the SR latch
 alone, is the planned way back to the faster runs.
+
+The quantizer_repeat bench shows the jump without the rest of the loop. It
+strobes a slow sine through the quantizer and the clock generator for 60
+cycles and reads each code 1/8 period after its strobe and 1/16 period
+before the next. At tt the comparators with their preamplifiers gave 51
+changes between strobes at the default tolerance and none at reltol 1e-4,
+and 121 codes read after the strobes, away from any threshold, differed
+between the two runs. Gear integration left 44 changes and trtol 1 left 37, both with every
+code right after its strobe. Some of the changes are SR latches that
+jump while LP and LN both sit at AVDD, in the step where the clock generator
+switches, so a StrongARM that resets soon after its decision does not remove
+them on its own. A StrongARM reset 40 ns after the strobe, from a delay
+inside the comparator that was starved from VBN, also jumped in its hold
+state when the delay stage switched, in 2 of 144 bisection strobes even at
+reltol 1e-4, and it was not kept.

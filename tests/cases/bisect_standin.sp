@@ -10,6 +10,8 @@
 .param width1  = 0  width2  = 0  width3  = 0  width4  = 0
 .param width5  = 0  width6  = 0  width7  = 0  width8  = 0
 .param stuck4  = 0
+.param rsource = 2.5k
+.param csource = 0.7p
 
 .include ../../benches/quantizer_bisect.inc
 
