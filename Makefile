@@ -97,8 +97,10 @@ CROSSING_BENCHES := bias clockgen ota1_loop ota2_loop quantizer dwa_cosim cmfb_s
 crossings: all
 	@mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 1 -j 3 \
+	    signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 -j 3 \
 	        > build/crossings/$$bench.log 2>&1 || exit 1; done
+	signoff sim sweeps/int1_crossings.toml int1_settling --corner $(CROSSINGS) -j 3 \
+	    > build/crossings/int1_settling.log 2>&1
 	signoff sim sweeps/crossings.toml dcsteps --corner ss_cold --at vicm=0.95 -j 3 \
 	    > build/crossings/dcsteps_vicm.log 2>&1
 

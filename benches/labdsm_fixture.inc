@@ -3,10 +3,6 @@
 * ==============================================================================
 .include ../spice/labdsm.sp
 
-* At the default reltol the latched comparators jump to the other state in
-* long time steps at the end of phase 1, so the whole loop runs at 1e-4.
-.option reltol=1e-4
-
 .param fclk   = 1.28e6
 .param tclk   = {1 / fclk}
 .param tstart = 20n
@@ -39,6 +35,10 @@ rinn   srcn inn 1k
 * ------------------------------------------------------------------------------
 vclk   clksrc 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk   clksrc clk 50
+
+* At the default reltol the comparators jump to the other state in long steps
+* at the clock edges unless the steps there are held short.
+.include labdsm_steps.inc
 
 * Reset is released one cycle after the supplies are up.
 vrst   rstsrc 0 pwl(0 0 {tramp + tclk} 0 {tramp + tclk + 2n} {dvdd})

@@ -1,15 +1,17 @@
-quantizer_repeat    comparator decisions at the default tolerance against 1e-4
+quantizer_repeat    comparator decisions with the loop's settings against 1e-4
 * ==============================================================================
-* quantizer_repeat.sp    comparator decisions at the default tolerance against 1e-4
+* quantizer_repeat.sp    comparator decisions with the loop's settings against 1e-4
 * ==============================================================================
-* The quantizer strobes a slow sine through the clock generator. The run at
-* the default reltol is held against one at 1e-4, and each decision read just
-* after the strobe against the same output just before the next strobe.
+* The quantizer strobes a slow sine through the clock generator. A run with the
+* step settings of the whole-modulator decks is held against one at reltol
+* 1e-4, and each decision read just after the strobe against the same output
+* just before the next strobe.
 .param period  = 781.25n
 .param cycles  = 60
 .param vcm     = 0.9
 .param rsource = 2.5k
 .param csource = 0.7p
+.param tstart  = 10n
 .include ../spice/quantizer.sp
 
 * ------------------------------------------------------------------------------
@@ -21,8 +23,9 @@ vrefn  vrefn  0      0.5
 ibias  avdd   ibias  10u
 rbias  avdd   ibias  10meg
 xbias  ibias  vbn    avdd  0  bias
-vclk   clksrc 0      pulse(0 {vdd} 10n 2n 2n {period / 2 - 2n} {period})
+vclk   clksrc 0      pulse(0 {vdd} {tstart} 2n 2n {period / 2 - 2n} {period})
 rclk   clksrc clk    50
+.include labdsm_steps.inc
 
 * 0.4 pF of MIM on each phase net, as in the clockgen bench
 xclock clk p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clockgen
@@ -82,7 +85,7 @@ while runs lt 2
   if runs eq 1
     option reltol=1e-4
   end
-  tran 48.828125n 47.65625u
+  tran 48.828125n 47.65625u 0 10n
   linearize
   let k = 0
   foreach node th0 th1 th2 th3 th4 th5 th6 th7
@@ -108,10 +111,10 @@ while runs lt 2
   let runs = runs + 1
 end
 let differ        = mean(abs(decided - held) * (1 - near)) * length(held)
-let flips_default = flips[0]
+let flips_loop    = flips[0]
 let flips_tight   = flips[1]
 let ones          = mean(held) * length(held)
-echo "flips_default = $&flips_default"
+echo "flips_loop = $&flips_loop"
 echo "flips_tight = $&flips_tight"
 echo "differ_from_tight = $&differ"
 echo "ones_tight = $&ones"

@@ -60,11 +60,11 @@ The table lists the findings on the plan in the order they were raised.
      - Kickback of the reference pairs moves the ladder taps by tens of
        millivolts at the strobe and shifts the outer thresholds.
      - serious
-     - Every used tap has 1.15 pF of MIM to AVSS, and the quantizer bench
-       drives its inputs through an ota2-like source impedance.
-     - quantizer bench. The fix is not enough: the row is still missed
-       from kickback onto the inputs as well as the taps (see K1 below),
-       and the tap-voltage check in the sine run is not built.
+     - Every used tap has 1.15 pF of MIM to AVSS. The taps and inputs now
+       also sit behind a preamplifier (K1), and the quantizer bench drives
+       its inputs from ota2's measured 2.5 kOhm and 0.7 pF (ota2_zout).
+     - quantizer bench (quantizer_thresholds). The tap-voltage check in
+       the sine run is not built.
    * - R5
      - OTA noise is sampled over the closed-loop bandwidth, not 10 kHz.
        With 1 pF of Miller capacitance the sampled share is about 16 uV and
@@ -167,9 +167,13 @@ The first runs of the assembled modulator showed the cases below.
        up to 0.2 V and change their difference by about 0.1 V, so a code
        of 1 or 2 came out with the second integrator at -0.7 V.
      - serious
-     - A preamplifier or isolation at the comparator inputs, with the
-       corners.
-     - quantizer bench (quantizer_thresholds, pending).
+     - Each comparator has a static preamplifier (two pairs of 8 um2
+       devices, each comparing one input with its own tap, 80 kOhm loads,
+       5 uA tails from VBN, a gain of 3.7) before a single-pair StrongARM,
+       and the NAND stacks take LP and LN on their bottom device. The
+       preamplifiers add 80 uA.
+     - quantizer bench, 0.025 to 0.095 LSB over four corners and 20
+       samples, hysteresis at most 2 mV, in development runs.
    * - K2
      - At the default reltol of 1e-3 the StrongARM latch jumps to the other
        state in a long time step just before phase 1 falls, and the SR
@@ -179,8 +183,9 @@ The first runs of the assembled modulator showed the cases below.
      - The whole-modulator decks run at reltol 1e-4, which gave no such
        jump in 40 cycles. The tt sine run of CI took 7.3 s a cycle
        against 3.6 s.
-     - sine and dcsteps benches. A comparator that holds its decision at
-       the default tolerance is open (CI time).
+     - sine and dcsteps benches, and the quantizer_repeat bench (51 changes
+       between strobes in 60 cycles at 1e-3, none at 1e-4). A comparator
+       that holds its decision at the default tolerance is open (CI time).
    * - K3
      - ota2's second-stage PMOS carries 16.7 uA while its CMFB sink is
        sized for 20 uA, so the CMFB gate sits below VBN and the ota2
@@ -201,3 +206,92 @@ The first runs of the assembled modulator showed the cases below.
        the trim units, the sizes that the ota1 and ota2 benches already
        used for their loads.
      - sine, dcsteps, startup and power benches, which hold the cells.
+
+3. Findings on the first cut
+----------------------------
+
+A review of the first cut that converts at tt gave the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - C1
+     - The quantizer bench at tt with 20 samples put the thresholds at
+       -451 to -421 mV and 425 to 442 mV for the outer pair, a gain of
+       about 1.25 that grows with the threshold, and a stiff source left
+       0.27 to 0.45 LSB. Kickback from the comparators that had decided
+       reached both the inputs and the taps.
+     - serious
+     - The preamplifier of K1, and a bench source with ota2's output
+       impedance at the strobe.
+     - quantizer bench (quantizer_thresholds) at four corners and 20
+       samples, ota2_zout bench.
+   * - C2
+     - The leaf schematics were written by a Python program as grids of
+       devices joined by labels, so the schematic was not the source.
+     - serious
+     - Every leaf was redrawn once by hand in xschem, arranged as the
+       circuit reads, with vector instances for unit arrays, and the
+       program was deleted. Each new netlist equalled the old one.
+     - `make netlists`, and every bench that holds the cells.
+   * - C3
+     - The clock and d_cosim benches were in a configuration that CI did
+       not run.
+     - serious
+     - They are rows of the project's own in signoff/labdsm.toml
+       (clock_nonoverlap, clock_delayed_copy, dwa_through_bridges), and CI
+       runs every configuration in signoff/.
+     - CI, at every corner.
+   * - C4
+     - The quantizer bisection cost about 36 CPU s a sample, 48 of CI's 57
+       core-minutes.
+     - minor
+     - Seven halvings of a 64 mV bracket, steps on the clock's own
+       breakpoints and a half-period step limit, 33 CPU s a sample at tt
+       with the larger comparator. The whole-modulator runs remain the
+       longest (comparator_hold_state, ci_time).
+     - quantizer bench, CI wall time in the README.
+
+4. Review of the comparator preamplifier
+----------------------------------------
+
+The preamplifier changed the plan's comparator, so it was reviewed by a
+reviewer who had only the specification, the plan and the changed
+comparator. The cases below were shown with runs of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - P1
+     - At ss_cold the tail of the pair on the lowest tap (T9, 0.725 V) is in
+       triode (68 mV of VDS against 111 mV of VDSAT), so the two pairs of an
+       outer comparator have unequal gm and the input common mode no longer
+       cancels. A common mode 50 mV below VCM moves threshold 1 by 28 mV,
+       and the quantizer bench at 0.85 V failed 18 of 20 samples (worst
+       0.345 LSB). At 0.87 V the worst was 0.205 LSB.
+     - minor
+     - None yet. In the loop ota2's output common mode settles within
+       0.5 mV of VCM at every corner and crossing, and the kick at the
+       strobe is 3 to 6 mV, far from the 30 mV that the row needs to fail.
+       An lvt pair or a wider tail would restore the headroom.
+     - cmfb_step bench (cmfb2_final_mv, -0.46 to +0.31 mV), quantizer
+       bench with `--at vcm=0.85` outside CI.
+   * - P2
+     - The preamplifiers draw about 72 uA, while the plan's budget for the
+       comparators and SR latches is still 30 uW.
+     - minor
+     - The budget row is about 150 uW, and the transistor total about
+       800 uW, still under the 1.3 mW limit.
+     - power bench (power row).

@@ -21,6 +21,14 @@ mismatch is shaped out of band.
 ```
 
 The leaf cells are xschem schematics in xschem/, and the levels above them are hand-written SPICE in spice/.
+The first integrator is drawn in Magic as one cell, int1, which places and routes ota1, dac1 and trim. Each of
+the four cells is one short script in layout/. The dac1 units are in common centroid with a ring of dummies,
+both sides interleaved, and ota1's input pair is interdigitated with its halves mirrored about the array's axis.
+
+![int1 layout](doc/int1_layout.png)
+
+The picture is made from the drawn int1 by tools/layout_png.py (`make layout-png`). int1 is 533 by 213 um,
+with dac1 in the middle, ota1 on the right and the trim on the left.
 The DWA pointer is SystemVerilog in rtl/, run inside the ngspice top level through d_cosim and Verilator, with
 transistor buffers (dwaio) on both sides of the bridges.
 
@@ -31,7 +39,7 @@ transistor buffers (dwaio) on both sides of the bridges.
 | dac1       | per side 8 sampling/DAC units and 16 integrating units of 0.5 pF, transmission-gate switches |
 | dac2       | per side 8 units of 100 fF, driven by the thermometer code |
 | trim       | signed 5-bit capacitor injector on the first integrator, 0.6 mV a step |
-| comparator | StrongARM with a reference pair and a NAND SR latch |
+| comparator | static preamplifier with a signal and a reference pair, StrongARM latch, NAND SR latch |
 | ladder     | 32 res_high_po units from VREFN to VREFP with 1.15 pF on every used tap |
 | bias       | NMOS diode on IBIAS, mirrored to both OTAs |
 | clockgen   | non-overlapping two-phase generator with delayed copies and switch drivers |
@@ -80,17 +88,20 @@ the decks keep it at 7 (xtrtol), which halves the time points. The whole CI run 
 
 The project needs the sign-off command `signoff`, installed on the build machine. Only a run whose last line
 is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and its vlnggen script, Verilator, Icarus
-Verilog, xschem, Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT. tools/setup.sh installs
+Verilog, xschem, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, and the SKY130
+PDK under PDK_ROOT. tools/setup.sh installs
 the Debian and Python packages and stops where a tool of the machine image is missing.
 
 ## 5. Commands
 
-Two commands set up and run everything on a fresh machine.
+The commands below set up and run everything on a fresh machine.
 
 | command     | what it does |
 |-------------|--------------|
 | `make sine` | sets up, netlists the schematics, builds the d_cosim library and converts the default sine at tt with the whole modulator, printing its SINAD (about an hour of one core) |
 | `make test` | sets up and builds the same, runs the measurement tests and `signoff run` on each configuration in signoff/ |
+| `make crossings` | runs the shortest bench of each block at the corners outside CI (doc/crossings.rst) |
+| `make layout-png` | draws doc/int1_layout.png from the drawn int1 |
 
 CI runs `bash .ci/run`, which prints signoff/pending and calls `make test`. A single bench runs alone with
 `signoff sim signoff/labdsm.toml BENCH --corner tt`.
