@@ -33,12 +33,13 @@ build/xschem/%.spice: xschem/%.sch
 # Layout
 # ------------------------------------------------------------------------------
 # Each drawn cell is one Magic script that saves CELL.mag in its working folder.
+# units.tcl holds the drawing units that the scripts share.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(filter-out layout/units.tcl,$(wildcard layout/*.tcl)))
 
 layout: $(LAYOUTS)
 
-build/layout/%.mag: layout/%.tcl
+build/layout/%.mag: layout/%.tcl layout/units.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -f $@ || { echo "magic saved no cell $* (see build/layout/$*.log)"; exit 1; }
