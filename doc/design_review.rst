@@ -173,19 +173,23 @@ The first runs of the assembled modulator showed the cases below.
        and the NAND stacks take LP and LN on their bottom device. The
        preamplifiers add 80 uA.
      - quantizer bench, 0.025 to 0.095 LSB over four corners and 20
-       samples, hysteresis at most 2 mV, in development runs.
+       samples in the CI run of 2026-12-23, hysteresis at most 2 mV. The
+       tt sine run of the same CI gave 79.6 dB of SINAD (62.0 dB before).
    * - K2
      - At the default reltol of 1e-3 the StrongARM latch jumps to the other
        state in a long time step just before phase 1 falls, and the SR
        latch follows, so dac2 and the DWA register saw different codes and
        the first sine run gave 20 dB.
      - serious
-     - The whole-modulator decks run at reltol 1e-4, which gave no such
-       jump in 40 cycles. The tt sine run of CI took 7.3 s a cycle
-       against 3.6 s.
-     - sine and dcsteps benches, and the quantizer_repeat bench (51 changes
-       between strobes in 60 cycles at 1e-3, none at 1e-4). A comparator
-       that holds its decision at the default tolerance is open (CI time).
+     - The comparator and clock generator nodes hold less than the 10 fC
+       chgtol, so the truncation check let their jumps pass. The decks
+       first ran at reltol 1e-4, and now keep the default reltol with the
+       step held at 0.5 ns around each clock edge (labdsm_steps.inc). The
+       tt sine run of CI took 7.2 CPU s a cycle.
+     - quantizer_repeat bench (quantizer_hold, quantizer_codes_vs_tight):
+       no change between strobes and no code that differs from a reltol
+       1e-4 run at any corner, against 51 changes at 1e-3 without the step
+       window. The cost stays open (whole_modulator_cost).
    * - K3
      - ota2's second-stage PMOS carries 16.7 uA while its CMFB sink is
        sized for 20 uA, so the CMFB gate sits below VBN and the ota2
@@ -255,7 +259,8 @@ A review of the first cut that converts at tt gave the cases below.
      - Seven halvings of a 64 mV bracket, steps on the clock's own
        breakpoints and a half-period step limit, 33 CPU s a sample at tt
        with the larger comparator. The whole-modulator runs remain the
-       longest (comparator_hold_state, ci_time).
+       longest: CI took 3,392 s, and the sine run alone about 48 minutes
+       (whole_modulator_cost, ci_time).
      - quantizer bench, CI wall time in the README.
 
 4. Review of the comparator preamplifier

@@ -29,17 +29,16 @@ no run gives them yet.
 ----------------------
 
 The figures below were printed by the ota1_loop bench in the CI run of
-2026-12-22 (`signoff run signoff/labdsm.toml`, schematic with estimated
-wire loads).
+2026-12-23 (`signoff run signoff/labdsm.toml`), on ota1's extraction.
 
-=========  ==================  ==============  ===============
-corner     thermal (nV/rtHz)   crossover (MHz)  flicker (uV)
-=========  ==================  ==============  ===============
-tt         12.63               11.38           7.20
-ss_hot     15.46               8.87            8.00
-ss_cold    10.09               12.47           6.66
-ff_cold    10.24               14.74           6.60
-=========  ==================  ==============  ===============
+=========  =================  ===============  ============
+corner     thermal (nV/rtHz)  crossover (MHz)  flicker (uV)
+=========  =================  ===============  ============
+tt         12.62              10.94            7.22
+ss_hot     15.49              8.50             7.98
+ss_cold    10.11              11.93            6.66
+ff_cold    10.19              14.23            6.62
+=========  =================  ===============  ============
 
 3. Budget at each corner
 ------------------------
@@ -53,21 +52,21 @@ source                                      tt      ss_hot  ss_cold  ff_cold
 ==========================================  ======  ======  =======  =======
 kT/C of Cs1, both phases, 4kT/(Cs1 OSR)     8.05    9.03    7.09     7.09
 kT/C of the trim units                      3.47    3.90    3.07     3.07
-ota1 thermal, sampled                       7.94    8.58    6.64     7.33
-ota1 flicker and band thermal               8.57    9.52    7.93     7.85
+ota1 thermal, sampled                       7.78    8.42    6.51     7.17
+ota1 flicker and band thermal               8.60    9.50    7.93     7.88
 quantization, ideal loop (plan)             7.60    7.60    7.60     7.60
 DAC1 mismatch after DWA (plan)              3.00    3.00    3.00     3.00
 second integrator and comparators (plan)    2.00    2.00    2.00     2.00
-total                                       16.9    18.2    15.4     15.7
-SNDR (dB)                                   84.5    83.8    85.3     85.1
+total                                       16.8    18.1    15.4     15.6
+SNDR (dB)                                   84.5    83.9    85.3     85.2
 ==========================================  ======  ======  =======  =======
 
 The plan allowed 4.5 uV of flicker. The measured flicker is about twice
-that, and it takes the ss_hot total from 15.6 to 18.2 uV. Every corner
+that, and it takes the ss_hot total from 15.6 to 18.1 uV. Every corner
 still leaves at least 3 dB above the 80 dB SNDR limit (the least is
-3.8 dB, at ss_hot), so ota1's input pair keeps its size. The 86 dB stretch
+3.9 dB, at ss_hot), so ota1's input pair keeps its size. The 86 dB stretch
 needs ota1's thermal and flicker terms together at or below 5.8 uV, and
-they reach 12.8 uV at ss_hot, so the stretch row is not expected to be met
+they reach 12.7 uV at ss_hot, so the stretch row is not expected to be met
 without a larger input pair or chopping.
 
 The model's sndr row will take these terms from the same bench at its own

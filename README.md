@@ -47,42 +47,54 @@ transistor buffers (dwaio) on both sides of the bridges.
 
 ## 2. Results
 
-Every figure below is a schematic figure. Each comes from the run of `bash .ci/run` on this tree, made on this
-machine on 2026-12-22, which ran `signoff run signoff/labdsm.toml` whole. Its verdict was SIGNOFF OPEN, because
-the rows listed in signoff/pending are not met yet. Mismatch figures take the worst of 20 fixed-seed samples.
+Each figure below comes from the run of `bash .ci/run` on a clean clone of this tree, made on this machine on
+2026-12-23, which ran `signoff run` whole on signoff/int1.toml (SIGNOFF PASS) and signoff/labdsm.toml (SIGNOFF
+OPEN, because the rows listed in signoff/pending are not met yet). The source column says what was simulated.
+"int1 extracted" means that int1, with ota1, dac1 and trim inside it, is simulated from its Magic extraction and
+every other block from its schematic. Mismatch figures take the worst of 20 fixed-seed samples.
 
-| figure                                  | tt       | ss_hot   | ss_cold  | ff_cold  | limit |
-|-----------------------------------------|----------|----------|----------|----------|-------|
-| sine SINAD, -6 dBFS at 6.4 kHz          | 62.0 dB  |          |          |          | >= 60 dB |
-| DC transfer error, worst of three inputs| 0.25 %   | 0.25 %   | 0.50 %   | 0.25 %   | <= 1 % of full scale |
-| start-up, cycles after the ramp         | 9        | 7        | 11       | 11       | <= 50 cycles |
-| total power                             | 458 uW   |          |          |          | <= 1300 uW |
-| ota1 DC gain with integrator load       | 70.1 dB  | 68.7 dB  | 67.8 dB  | 70.7 dB  | >= 60 dB |
-| ota1 phase margin, integrating phase    | 81.0 deg | 82.1 deg | 90.0 deg | 81.2 deg | >= 60 deg |
-| ota1 PSRR at DC                         | 91.7 dB  | 86.5 dB  | 72.5 dB  | 86.5 dB  | >= 50 dB |
-| ota2 phase margin with its load         | 85.4 deg | 85.6 deg | 94.9 deg | 86.1 deg | >= 60 deg |
-| quantizer threshold error               | 1.135 LSB| 1.195 LSB| 1.055 LSB| 1.095 LSB| <= 0.25 LSB (missed) |
-| bias diode current error                | 1.08 %   | 0.91 %   | 0.85 %   | 1.25 %   | <= 2 % |
-| clock non-overlap                       | 11.2 ns  | 14.8 ns  | 19.0 ns  | 8.4 ns   | 8 to 20 ns |
-| DWA through the bridges, errors         | 0        | 0        | 0        | 0        | 0 |
+| figure                                  | source          | tt       | ss_hot   | ss_cold  | ff_cold  | limit |
+|-----------------------------------------|-----------------|----------|----------|----------|----------|-------|
+| sine SINAD, -6 dBFS at 6.4 kHz          | int1 extracted  | 79.6 dB  |          |          |          | >= 60 dB |
+| DC transfer error, worst of three inputs| int1 extracted  | 0.25 %   | 0.25 %   | 0.50 %   | 0.25 %   | <= 1 % of full scale |
+| start-up, cycles after the ramp         | int1 extracted  | 0        | 6        | 11       | 7        | <= 50 cycles |
+| total power                             | int1 extracted  | 600 uW   |          |          |          | <= 1300 uW |
+| int1 common-mode step recovery          | int1 extracted  | 10       | 9        | 15       | 10       | <= 20 cycles |
+| int2 common-mode step recovery          | int1 extracted  | 9        | 9        | 5        | 8        | <= 20 cycles |
+| ota1 DC gain with integrator load       | ota1 extracted  | 70.2 dB  | 68.8 dB  | 67.9 dB  | 70.9 dB  | >= 60 dB |
+| ota1 phase margin, integrating phase    | ota1 extracted  | 81.1 deg | 82.0 deg | 89.9 deg | 81.6 deg | >= 60 deg |
+| ota1 PSRR at DC                         | ota1 extracted  | 88.8 dB  | 85.4 dB  | 69.2 dB  | 83.0 dB  | >= 50 dB |
+| int1 settling error, 0.8 V step         | int1 extracted  | 0.10 uV  | 0.33 uV  |          | 0.05 uV  | <= 49 uV |
+| dac1 sampling unit spread               | int1 extracted  | 0.0056 % | 0.0050 % | 0.0050 % | 0.0063 % | <= 0.05 % |
+| ota2 phase margin with its load         | schematic       | 83.7 deg | 84.0 deg | 93.6 deg | 84.4 deg | >= 60 deg |
+| quantizer threshold error               | schematic       | 0.085 LSB| 0.075 LSB| 0.075 LSB| 0.095 LSB| <= 0.25 LSB |
+| comparator changes between strobes      | schematic       | 0        | 0        | 0        | 0        | 0 |
+| bias diode current error                | schematic       | 1.08 %   | 0.91 %   | 0.85 %   | 1.25 %   | <= 2 % |
+| clock non-overlap                       | schematic       | 11.2 ns  | 14.8 ns  | 19.0 ns  | 8.4 ns   | 8 to 20 ns |
+| DWA through the bridges, errors         | schematic       | 0        | 0        | 0        | 0        | 0 |
 
-The DC inputs are -0.48, +0.04 and +0.44 V differential, each averaged over 100 cycles after 20. One code in
-100 cycles is 0.25 % of full scale. The power splits into 441 uW from AVDD (with the 10 uA of IBIAS), 1.8 uW
-from DVDD and 15 uW from the references. The ota1 noise figures are estimates from .noise, since ngspice's
-devices are silent in transient. At tt they are 12.6 nV/rtHz of thermal density and 7.2 uV of flicker from
-20 Hz to 10 kHz referred to the OTA input, and 15.5 nV/rtHz and 8.0 uV at ss_hot.
+The int1 settling row is judged in signoff/int1.toml, at its own corners tt, ss_hot and ff_cold. The DC inputs are -0.48, +0.04 and +0.44 V differential, each averaged
+over 100 cycles after 20. One code in 100 cycles is 0.25 % of full scale. The power splits into 582 uW from
+AVDD (with the 10 uA of IBIAS), 3.1 uW from DVDD and 15 uW net from the references, and the comparator
+preamplifiers take 80 uA of it. The extracted dac1 unit is 522.6 fF at tt, of which 22.7 fF is the overlap
+that Magic adds under each MIM (signoff/pending). The ota1 noise figures are estimates from .noise, since
+ngspice's devices are silent in transient, and doc/noise.rst turns them into the in-band budget, which leaves
+83.9 dB of SNDR at ss_hot. The shortest bench of each block was also run at the crossings outside CI
+(doc/crossings.rst).
 
-The real-number model, and with it the SNDR, supply-spur and trim rows, is not built yet. No layout is drawn
-yet, so no figure is extracted.
+The real-number model, and with it the SNDR, supply-spur, trim and model-agreement rows, is not built yet, and
+neither is the DWA logic's flow through OpenROAD.
 
 ## 3. Simulation cost
 
-The tt sine run of the CI run above simulated 970 kit devices at 7.3 CPU seconds a clock cycle, from
-ngspice's rusage, against the plan's budget of 3 s. The budget is missed because the whole-modulator decks run
-at reltol 1e-4. At the default tolerance the comparator latches jump state in long time steps, which cost about
-3.6 s a cycle but gave wrong codes. The d_cosim bridges would also lower trtol to 1 for the whole circuit, and
-the decks keep it at 7 (xtrtol), which halves the time points. The whole CI run took 3,327 s (55 minutes) on this machine's
-8 cores, against an aim of 30 minutes. Both misses stand in signoff/pending.
+The tt sine run of the CI run above simulated 1,111 kit devices at 7.2 CPU seconds a clock cycle, from
+ngspice's rusage, against the plan's budget of 3 s. At the default reltol the comparator and clock generator
+nodes hold less charge than ngspice's chgtol, so their jumps pass the truncation check. The decks keep the
+default reltol and hold the time step at 0.5 ns around each clock edge (benches/labdsm_steps.inc), which the
+quantizer_repeat bench checks against a run at reltol 1e-4 at every corner. The d_cosim bridges would also lower
+trtol to 1 for the whole circuit, and the decks keep it at 7 (xtrtol). The whole CI run took 3,392 s (57
+minutes) on this machine's 8 cores, against an aim of 30 minutes, and the 400-cycle sine run alone takes about
+48 minutes. Both misses stand in signoff/pending.
 
 ## 4. Tools
 
