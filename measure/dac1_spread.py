@@ -5,10 +5,10 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
+from .bitstream import main
 from .waves import MeasureError, figure
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -122,9 +122,4 @@ def run():
 
 
 if __name__ == "__main__":
-    try:
-        for line in run():
-            print(line)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    main(run)
