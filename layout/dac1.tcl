@@ -15,16 +15,8 @@ box 0 0 0 0
 # ------------------------------------------------------------------------------
 # Drawing units
 # ------------------------------------------------------------------------------
-proc r {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
-proc sq {layer x y half} {
-    r $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+set my 1
+source [file join [file dirname [info script]] units.tcl]
 
 proc via {kind x y} {
     switch $kind {

@@ -4,6 +4,7 @@
 # Every y is mirrored by my, so one procedure draws both halves.
 proc r {layer x1 y1 x2 y2} {
     global my
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     set y1 [expr {$my * $y1}]
     set y2 [expr {$my * $y2}]
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
