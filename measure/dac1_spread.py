@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 
 from .bitstream import main
+from .netlist import joined_lines
 from .waves import MeasureError, figure
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -21,14 +22,8 @@ PROBE_HZ = 1e6
 
 def parse(text, cell="int1"):
     """The MIM devices (top, bottom, w, l) and the summed wire capacitance of each net pair of one subcircuit."""
-    lines, inside = [], False
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    mims, wires = [], {}
-    for line in lines:
+    mims, wires, inside = [], {}, False
+    for line in joined_lines(text):
         words = line.split()
         if not words:
             continue

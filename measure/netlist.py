@@ -8,11 +8,15 @@ from .waves import MeasureError
 KIT_PREFIX = "sky130_fd_pr__"
 
 
+def joined_lines(text):
+    """SPICE lines with their + continuations joined."""
+    return re.sub(r"\n\+", " ", text).splitlines()
+
+
 def read_subcircuits(text):
     """Each subcircuit's name and the cell names of its X instances, from SPICE text."""
-    joined = re.sub(r"\n\+", " ", text)
     cells, current = {}, None
-    for line in joined.splitlines():
+    for line in joined_lines(text):
         # quoted and braced expressions hold spaces; "name = value" is one word
         plain = re.sub(r"'[^']*'|\{[^}]*\}", "0", line)
         words = re.sub(r"\s*=\s*", "=", plain).split()
