@@ -5,7 +5,6 @@ import argparse
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 
