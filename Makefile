@@ -59,7 +59,7 @@ layout-png: build/layout/int1.mag
 # ------------------------------------------------------------------------------
 # DWA logic through d_cosim
 # ------------------------------------------------------------------------------
-DWA_RTL := rtl/dwa_cosim.sv rtl/dwa.sv
+DWA_RTL := rtl/dwa_cosim.sv rtl/dwa_top.sv rtl/dwa.sv
 
 cosim: build/cosim/dwa_cosim.so
 
@@ -80,9 +80,37 @@ dwa-reset: build/dwa/dwa_reset.vvp
 	vvp -n $< | tee build/dwa/dwa_reset.log
 	@grep -q '^unknown_outputs = 0$$' build/dwa/dwa_reset.log
 
-build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa.sv
+build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa_top.sv rtl/dwa.sv
 	@mkdir -p build/dwa
 	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# DWA self-checking bench in Icarus
+# ------------------------------------------------------------------------------
+# The sign-off row judges the failures figure, so the target fails only when
+# the bench can't be built or run, or ends without printing the figure.
+.PHONY: dwa-bench
+
+dwa-bench: build/dwa/dwa_bench.vvp
+	@vvp -n $< > build/dwa/dwa_bench.log; status=$$?; cat build/dwa/dwa_bench.log; \
+	    if [ $$status -ne 0 ]; then echo "dwa_bench: vvp exited with $$status" >&2; exit 1; fi
+	@tail -n 1 build/dwa/dwa_bench.log | grep -q '^failures = [0-9][0-9]*$$' || \
+	    { echo "dwa_bench: the last line is no failures figure (see build/dwa/dwa_bench.log)" >&2; exit 1; }
+
+build/dwa/dwa_bench.vvp: benches/dwa_bench.sv rtl/dwa_top.sv rtl/dwa.sv
+	@mkdir -p build/dwa
+	iverilog -g2012 -o $@ $^
+
+# ------------------------------------------------------------------------------
+# DWA logic through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+# flow/dwa.sh runs $(FLOW_HOME) with flow/dwa/config.mk, its work in
+# build/flow/, then OpenSTA at the slow and fast corners, and prints the routing
+# violations and the worst slacks.
+.PHONY: dwa-flow
+
+dwa-flow:
+	bash flow/dwa.sh
 
 # ------------------------------------------------------------------------------
 # Crossings outside CI

@@ -16,26 +16,30 @@ vrst  rst_n 0      pwl(0 0 100n 0 102n {vdd})
 ven   dwa_en 0     pwl(0 {vdd} 7852.5n {vdd} 7854.5n 0)
 
 * ------------------------------------------------------------------------------
-* Thermometer codes 3 5 8 0 7 2 6 1 4 3 5 2 7 8, one a cycle
+* Thermometer codes 3 5 8 0 7 2 6 1 4 3 5 2 7 8, one a cycle from cycle 2
 * ------------------------------------------------------------------------------
-* Cycle 9 carries the bubble code 00001011 and DWA_EN is low from cycle 10.
-vth0 th0 0 pwl(0 0 40n 0 42n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd})
-vth1 th1 0 pwl(0 0 40n 0 42n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd}
-+ 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd})
-vth2 th2 0 pwl(0 0 40n 0 42n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd}
-+ 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd} 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd}
-+ 7071.25n {vdd} 7073.25n 0 7852.5n 0 7854.5n {vdd} 8633.75n {vdd} 8635.75n 0 9415n 0 9417n {vdd})
-vth3 th3 0 pwl(0 0 821.25n 0 823.25n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd}
-+ 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd} 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd}
-+ 8633.75n {vdd} 8635.75n 0 9415n 0 9417n {vdd})
-vth4 th4 0 pwl(0 0 821.25n 0 823.25n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd}
-+ 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd} 5508.75n {vdd} 5510.75n 0
-+ 7852.5n 0 7854.5n {vdd} 8633.75n {vdd} 8635.75n 0 9415n 0 9417n {vdd})
-vth5 th5 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd}
-+ 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd} 5508.75n {vdd} 5510.75n 0 9415n 0 9417n {vdd})
-vth6 th6 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 2383.75n {vdd} 2385.75n 0 3165n 0 3167n {vdd}
-+ 3946.25n {vdd} 3948.25n 0 9415n 0 9417n {vdd})
-vth7 th7 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 2383.75n {vdd} 2385.75n 0 10196.2n 0 10198.2n {vdd})
+* RST_N rises before the first falling edge of P1 and the reset synchroniser
+* releases the pointer on the second, so cycles 0 and 1 stay in reset and the
+* codes start in cycle 2. Code 9 is the bubble code 00001011. DWA_EN falls in
+* cycle 10 and its synchroniser holds it two edges, so the pointer stops from
+* code 10 on.
+vth0 th0 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd})
+vth1 th1 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
++ 7071.25n {vdd} 7073.25n 0 7852.5n 0 7854.5n {vdd})
+vth2 th2 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
++ 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd} 7071.25n {vdd} 7073.25n 0 7852.5n 0 7854.5n {vdd}
++ 8633.75n {vdd} 8635.75n 0 9415n 0 9417n {vdd} 10196.25n {vdd} 10198.25n 0 10977.5n 0 10979.5n {vdd})
+vth3 th3 0 pwl(0 0 2383.75n 0 2385.75n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
++ 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd} 7071.25n {vdd} 7073.25n 0 7852.5n 0 7854.5n {vdd}
++ 10196.25n {vdd} 10198.25n 0 10977.5n 0 10979.5n {vdd})
+vth4 th4 0 pwl(0 0 2383.75n 0 2385.75n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
++ 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd} 7071.25n {vdd} 7073.25n 0
++ 9415n 0 9417n {vdd} 10196.25n {vdd} 10198.25n 0 10977.5n 0 10979.5n {vdd})
+vth5 th5 0 pwl(0 0 3165n 0 3167n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
++ 5508.75n {vdd} 5510.75n 0 6290n 0 6292n {vdd} 7071.25n {vdd} 7073.25n 0 10977.5n 0 10979.5n {vdd})
+vth6 th6 0 pwl(0 0 3165n 0 3167n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
++ 5508.75n {vdd} 5510.75n 0 10977.5n 0 10979.5n {vdd})
+vth7 th7 0 pwl(0 0 3165n 0 3167n {vdd} 3946.25n {vdd} 3948.25n 0 11758.75n 0 11760.75n {vdd})
 
 * ------------------------------------------------------------------------------
 * Buffers, bridges and logic
@@ -78,14 +82,14 @@ cpad3 dout3 0 1p
 * ------------------------------------------------------------------------------
 * Delay from P1 falling to SEL at the DAC inverters
 * ------------------------------------------------------------------------------
-* Cycle 1 turns units 0 to 2 off and units 3 to 7 on.
-.meas tran sel_off trig v(p1) val='vdd / 2' fall=2 targ v(selb0) val='dvdd / 2' rise=1 td=period
-.meas tran sel_on  trig v(p1) val='vdd / 2' fall=2 targ v(selb7) val='dvdd / 2' fall=1 td=period
+* Cycle 3 turns units 0 to 2 off and units 3 to 7 on.
+.meas tran sel_off trig v(p1) val='vdd / 2' fall=4 targ v(selb0) val='dvdd / 2' rise=1 td='3 * period'
+.meas tran sel_on  trig v(p1) val='vdd / 2' fall=4 targ v(selb7) val='dvdd / 2' fall=1 td='3 * period'
 .meas tran sel_delay_ns param='max(sel_off, sel_on) * 1e9'
 
 .save v(dvdd) v(p1) v(selb0) v(selb1) v(selb2) v(selb3) v(selb4) v(selb5) v(selb6) v(selb7)
 +     v(dout0) v(dout1) v(dout2) v(dout3)
-.tran 1n '14 * period'
+.tran 1n '16 * period'
 
 .control
 set num_threads=1
@@ -100,7 +104,7 @@ let period   = 781.25e-9
 let half     = v(dvdd)[0] / 2
 let pointer  = 0
 let failures = 0
-let cycle    = 0
+let cycle    = 2
 set counts   = ( 3 5 8 0 7 2 6 1 4 3 5 2 7 8 )
 foreach count $counts
   let check = 0
@@ -145,19 +149,25 @@ foreach count $counts
     end
     let check = check + 1
   end
-  if cycle lt 10
+  if cycle lt 12
     let pointer = (pointer + $count) % 8
   end
   let cycle = cycle + 1
 end
 
-* Reset state before the first falling edge of P1
-let index = floor(300e-9 / step + 0.5)
-let unit = 0
-let code = (v(dout0)[index] gt half) + (v(dout1)[index] gt half) + (v(dout2)[index] gt half) + (v(dout3)[index] gt half)
-let code = code + (v(selb0)[index] lt half) + (v(selb1)[index] lt half) + (v(selb2)[index] lt half) + (v(selb3)[index] lt half)
-let code = code + (v(selb4)[index] lt half) + (v(selb5)[index] lt half) + (v(selb6)[index] lt half) + (v(selb7)[index] lt half)
-let failures = failures + code
+* Reset state before the first falling edge of P1, and at both checks of
+* cycles 0 and 1 while the reset synchroniser releases
+set instants = ( 300e-9 389.6e-9 689.6e-9 1170.85e-9 1470.85e-9 )
+foreach instant $instants
+  let index = floor($instant / step + 0.5)
+  let code = (v(dout0)[index] gt half) + (v(dout1)[index] gt half) + (v(dout2)[index] gt half) + (v(dout3)[index] gt half)
+  let code = code + (v(selb0)[index] lt half) + (v(selb1)[index] lt half) + (v(selb2)[index] lt half) + (v(selb3)[index] lt half)
+  let code = code + (v(selb4)[index] lt half) + (v(selb5)[index] lt half) + (v(selb6)[index] lt half) + (v(selb7)[index] lt half)
+  if code  ne  0
+    echo "reset state at $instant s: $&code outputs on"
+  end
+  let failures = failures + code
+end
 echo "failures = $&failures"
 
 * Batch mode would run the .tran line a second time

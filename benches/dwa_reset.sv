@@ -13,7 +13,7 @@ module dwa_reset;
     logic [3:0] dout;
     int         unknown = 0;
 
-    dwa dut (.*);
+    dwa_top dut (.*);
 
     always #390.625 clk = ~clk;
 

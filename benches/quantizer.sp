@@ -2,10 +2,11 @@ quantizer    threshold and hysteresis of each quantizer comparator
 * ==============================================================================
 * quantizer.sp    threshold and hysteresis of each quantizer comparator
 * ==============================================================================
-* Each input sees 2.5 kOhm and 0.7 pF, ota2's output impedance at 300 MHz while
-* it holds in phase 1 (ota2_zout bench at tt).
-.param rsource = 2.5k
-.param csource = 0.7p
+* Each input sees 3.2 kOhm and 0.8 pF, ota2's output impedance at 300 MHz while
+* it holds in phase 1 at its largest corner (ss_hot, 3.11 kOhm and 0.78 pF),
+* rounded up. The ota2_strobe rows hold ota2 to it at every corner.
+.param rsource = 3.2k
+.param csource = 0.8p
 .include ../spice/quantizer.sp
 .include quantizer_bisect.inc
 

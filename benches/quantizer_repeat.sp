@@ -9,8 +9,8 @@ quantizer_repeat    comparator decisions with the loop's settings against 1e-4
 .param period  = 781.25n
 .param cycles  = 60
 .param vcm     = 0.9
-.param rsource = 2.5k
-.param csource = 0.7p
+.param rsource = 3.2k
+.param csource = 0.8p
 .param tstart  = 10n
 .include ../spice/quantizer.sp
 

@@ -82,14 +82,17 @@ The table lists the findings on the plan in the order they were raised.
      - serious
      - The final code and its neighbour are both averaged and the smaller
        mean is kept, each over at least 4,096 cycles.
-     - trim bench and its search test, built with the model.
+     - trim bench (offset_after_trim) and the search tests in
+       tests/test_model.py.
    * - R7
      - The model would read trim values from capacitances alone, so a unit
        moved to the wrong tap would pass.
      - serious
      - The model takes the signed step of each trim bit from int1
        transients at three temperatures.
-     - trim bench with the planted trim-sign fault, built with the model.
+     - trim bench with the planted trim-sign fault
+       (tests/faults/trim_sign_unit.patch, which must fail
+       offset_after_trim).
    * - R8
      - 1,200 devices at about 8.8 s a cycle made the sine run alone about
        an hour.
@@ -114,18 +117,20 @@ The table lists the findings on the plan in the order they were raised.
      - minor
      - 3.9 uV of trim kT/C is budgeted and ota1 terms are referred with
        1.19.
-     - sndr bench, built with the model.
+     - sndr bench. The model takes kT/C from the extracted Cs1 and trim
+       capacitance and refers ota1's noise by (Cs1 + Ctrim) / Cs1.
    * - R11
      - Supply-rejection shares were subtracted in decibels, although every
        path carries the same ripple.
      - minor
      - The budget adds amplitudes: ota1 75 uV, all other paths 178 uV.
-     - supply_spur bench, built with the model.
+     - supply_spur bench, whose int1 transient puts the clock generator
+       and switch drivers on the stepped AVDD with int1.
    * - R12
      - "Within 0.1 V of AVDD" let DVDD go outside the supply range.
      - minor
      - DVDD is 1.62 to 1.98 V and within 0.1 V of AVDD.
-     - datasheet operating conditions, written with the datasheet.
+     - datasheet operating conditions (doc/datasheet.rst).
    * - S1
      - The model took one ota1 gain, so at ss_cold a gain falling from
        60 dB to 54 dB at 0.5 V of output leaves a third harmonic near
@@ -135,8 +140,10 @@ The table lists the findings on the plan in the order they were raised.
      - The model takes ota1's virtual-ground error against output voltage
        and int1's sampled charge against input level as tables from runs at
        each corner, and the sndr tone is 1.5 kHz.
-     - sndr bench with a run that shows the harmonics, built with the
-       model. Not built yet.
+     - sndr bench, whose ss_hot run keeps the spectra with DWA on and off
+       (doc/spectrum.png). The sampled-charge table is taken with each
+       input level balanced by the DAC, so the integrator's own settling
+       does not enter it.
    * - S2
      - ota1 and dac1 drawn as two cells and joined in SPICE leave the
        summing-node, output, phase and supply wires between them undrawn,
@@ -145,8 +152,8 @@ The table lists the findings on the plan in the order they were raised.
      - int1 is one drawn cell that places and routes ota1, dac1 and trim,
        with DRC, LVS and extraction, and every bench that holds int1
        simulates its extraction.
-     - int1's analog configuration and the int1 runs, built with the
-       layout. Not built yet.
+     - int1's analog configuration (signoff/int1.toml) and every
+       whole-modulator and model bench, which simulate int1's extraction.
 
 2. Findings from the first whole-modulator runs
 -----------------------------------------------

@@ -1,5 +1,5 @@
 // ==============================================================================
-// dwa_cosim.sv    one-vector wrapper of dwa for d_cosim
+// dwa_cosim.sv    one-vector wrapper of dwa_top for d_cosim
 // ==============================================================================
 // The port order of the generated model does not follow the source, so every
 // signal travels in one input and one output vector.
@@ -8,7 +8,7 @@ module dwa_cosim (
     output logic [11:0] dq
 );
 
-    dwa core (
+    dwa_top core (
         .clk    (din[0]),
         .rst_n  (din[1]),
         .dwa_en (din[2]),

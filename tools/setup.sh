@@ -18,7 +18,7 @@ fi
 python3 -c 'import numpy, pytest' 2>/dev/null || python3 -m pip install -q pytest numpy
 
 # tools of the machine image that no registry serves
-for tool in ngspice verilator signoff magic netgen klayout; do
+for tool in ngspice verilator signoff magic netgen klayout yosys openroad sta; do
     command -v "$tool" >/dev/null || { echo "setup: $tool is not installed on this machine" >&2; exit 1; }
 done
 

@@ -1,0 +1,97 @@
+# ==============================================================================
+# trim.py    27 C offset trim on the model, checked at -40 and 105 C
+# ==============================================================================
+import csv
+import os
+
+from measure import spectrum
+from measure.bitstream import main
+from measure.waves import MeasureError, dac_volts, figure
+
+from . import common, int1_runs, params
+
+TEMPERATURES = (27.0, -40.0, 105.0)
+WEIGHTS = (1, 2, 4, 8, -16)
+TRIM_TEMP = 27.0
+
+# 4,096 averaged cycles after the sinc3 filter's start-up of three blocks
+DECIMATION = 32
+CYCLES = 4096 + 3 * DECIMATION
+
+# A higher TRIM code raises the model's output mean (the trim units add to the
+# input's charge), so the search clears a bit whose trial mean is above zero.
+RISING = True
+
+
+def label(degrees):
+    return f"{'m' if degrees < 0 else ''}{abs(degrees):.0f}c"
+
+
+def search(mean_of):
+    """The TRIM code (-16 to 15) from a binary search on the sign of the mean, then the
+    better of the final code and the one above it. mean_of(code) gives the mean in volts."""
+    seen = {}
+
+    def measured(code):
+        if code not in seen:
+            seen[code] = mean_of(code)
+        return seen[code]
+
+    offset_binary = 0
+    for bit in range(4, -1, -1):
+        trial = offset_binary | (1 << bit)
+        above = measured(trial - 16) > 0
+        if above != RISING:
+            offset_binary = trial
+    code = offset_binary - 16
+    if code < 15 and abs(measured(code + 1)) < abs(measured(code)):
+        code += 1
+    return code, seen
+
+
+def run():
+    run, temp, seed = common.corner()
+    if abs(temp - TRIM_TEMP) > 0.01:
+        raise MeasureError(f"the trim bench runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
+    base, figures = common.loop_parameters(run, temp, seed, dynamics=False)
+    for name, value in figures.items():
+        yield figure(name, round(value, 6))
+
+    # offset and trim steps of int1 at each temperature
+    programs = {}
+    for degrees in TEMPERATURES:
+        found = int1_runs.offset_and_trim(run, degrees, a1=figures["a1_netlist"], name=f"model_int1_offset_{label(degrees)}")
+        steps = [found["trim"][weight] for weight in WEIGHTS]
+        values = dict(base, offset=found["offset"], trim_step=steps, kelvin=degrees + 273.15)
+        folder = os.path.join(run["dir"], f"model_{label(degrees)}")
+        os.makedirs(folder, exist_ok=True)
+        programs[degrees] = (common.build(run, values, folder), folder)
+        yield figure(f"int1_offset_{label(degrees)}_uv", round(found["offset"] * 1e6, 2))
+        yield figure(f"int1_sign_step_{label(degrees)}_uv", round(found["trim"][-16] * 1e6, 2))
+
+    def mean_at(degrees, code):
+        program, folder = programs[degrees]
+        codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, trim=code)
+        return spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
+
+    # search at 27 C, then the same code at every temperature
+    code, _ = search(lambda trial: mean_at(TRIM_TEMP, trial))
+    before = {degrees: mean_at(degrees, 0) for degrees in TEMPERATURES}
+    after = {degrees: mean_at(degrees, code) for degrees in TEMPERATURES}
+
+    with open(os.path.join(run["dir"], "trim_offsets.csv"), "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["temp_c", "before_uv", "after_uv", "code"])
+        for degrees in sorted(TEMPERATURES):
+            writer.writerow([degrees, round(before[degrees] * 1e6, 2), round(after[degrees] * 1e6, 2), code])
+
+    # model figures
+    yield figure("trim_code", code)
+    yield figure("offset_before_uv", round(max(abs(value) for value in before.values()) * 1e6, 2))
+    yield figure("offset_before_27c_uv", round(abs(before[TRIM_TEMP]) * 1e6, 2))
+    yield figure("offset_after_27c_uv", round(abs(after[TRIM_TEMP]) * 1e6, 2))
+    yield figure("offset_after_uv", round(max(abs(value) for value in after.values()) * 1e6, 2))
+
+
+if __name__ == "__main__":
+    main(run)
