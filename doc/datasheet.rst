@@ -31,27 +31,27 @@ extraction.
 The macro is specified over the conditions below. All voltages are referred to
 AVSS and DVSS.
 
-===========================  =========================================  ==========
-parameter                    range                                      unit
-===========================  =========================================  ==========
-AVDD                         1.62 to 1.98                               V
-DVDD                         1.62 to 1.98, within 0.1 V of AVDD         V
-junction temperature         -40 to 105                                 C
-CLK                          1.28, 50 % duty cycle                      MHz
-VREFP, VREFN, VCM            1.3, 0.5, 0.9 (from bench references)      V
-IBIAS                        10, sunk by the bias diode                 uA
-input common mode            VCM +- 0.05                                V
-input full scale             +-0.8 differential                         V
-===========================  =========================================  ==========
+====================  =====================================  ====
+parameter             range                                  unit
+====================  =====================================  ====
+AVDD                  1.62 to 1.98                           V
+DVDD                  1.62 to 1.98, within 0.1 V of AVDD     V
+junction temperature  -40 to 105                             C
+CLK                   1.28, 50 % duty cycle                  MHz
+VREFP, VREFN, VCM     1.3, 0.5, 0.9 (from bench references)  V
+IBIAS                 10, sunk by the bias diode             uA
+input common mode     VCM +- 0.05                            V
+input full scale      +-0.8 differential                     V
+====================  =====================================  ====
 
 3. Pins
 -------
 
 The macro has the pins listed below.
 
-==========  ======  ==========================================================
+==========  ======  =====================================================
 pin         dir     function
-==========  ======  ==========================================================
+==========  ======  =====================================================
 AVDD, AVSS  supply  analog blocks and the clock generator
 DVDD, DVSS  supply  DWA logic
 INP, INN    in      differential input
@@ -64,7 +64,7 @@ RST_N       in      low resets the DWA pointer and DOUT
 DWA_EN      in      1 rotates the DAC unit selection, 0 holds the pointer
 TRIM[4:0]   in      offset trim code, two's complement, -16 to +15
 DOUT[3:0]   out     number of first-DAC units driven to VREFP, 0 to 8
-==========  ======  ==========================================================
+==========  ======  =====================================================
 
 4. Timing
 ---------
@@ -75,22 +75,198 @@ rises, on the second integrator's held output, and the DWA register takes the
 thermometer code when phase 1 falls. The table gives the timing that the
 benches hold the design to.
 
-==============================================  ==================  ===========
-quantity                                        value               row
-==============================================  ==================  ===========
-non-overlap between the phases                  8 to 20 ns          clock_nonoverlap
-lag of the delayed copies                       3 to 8 ns           clock_delayed_copy
-DOUT update after the fall of CLK               registered, < 100 ns  dwa_setup_slack
-SEL valid after the fall of phase 1             < 5 ns              dwa_setup_slack
-latency from a strobe to DOUT                   half a clock cycle
-RST_N release to the first rotation             2 falling edges of phase 1
-DWA_EN change to its effect                     2 falling edges of phase 1
-==============================================  ==================  ===========
+====================================  ==========================  ==================
+quantity                              value                       row
+====================================  ==========================  ==================
+non-overlap between the phases        8 to 20 ns                  clock_nonoverlap
+lag of the delayed copies             3 to 8 ns                   clock_delayed_copy
+DOUT valid after the fall of phase 1  < 100 ns                    dwa_setup_slack
+SEL valid after the fall of phase 1   < 5 ns                      dwa_setup_slack
+latency from a strobe to DOUT         half a clock cycle
+RST_N release to the first rotation   2 falling edges of phase 1
+DWA_EN change to its effect           2 falling edges of phase 1
+====================================  ==========================  ==================
 
 RST_N asserts at once and is released through a two-register synchroniser on
 the falling edge of phase 1, and DWA_EN passes a synchroniser of the same
 depth, so both may change at any time. DOUT counts the units that the code of
-the last strobe drives to VREFP, so its mean over many cycles is 4 + 5 Vin / V
-for a DC input Vin.
+the last strobe drives to VREFP, so its mean over many cycles is 4 + 5 Vin
+for a DC input Vin in volts.
 
-RESULTS_PLACEHOLDER
+5. Performance
+--------------
+
+Every figure below was made by the CI run of 2026-12-23 on commit 57ad393,
+which ran `signoff run` whole on signoff/labdsm.toml and signoff/int1.toml on
+a clean clone. The final tree changes only which runs judge the ladder-tap
+row and the pending list, and its own CI run is reported in the README. Each
+row gives the worst value over the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
+105 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and over the
+fixed-seed mismatch samples where the row has them. The source column tells
+what was simulated: "int1 extracted" means the whole modulator with int1, and
+ota1, dac1 and trim inside it, from its Magic extraction and the other blocks
+from their schematics; "model" means the real-number model parameterised from
+block runs of the extracted int1 and the other blocks at the same corner and
+sample. Noise in the model is an estimate from .noise, since ngspice devices
+are silent in transient. The model's tone is 1503.9 Hz and its ripple
+996.1 Hz, each on a bin of the 2^16-cycle record, analysed with a
+Blackman-Harris window.
+
+==========================================  ============  ==========  =================  =========  =====================
+figure                                      limit         worst       where              margin     source
+==========================================  ============  ==========  =================  =========  =====================
+SNDR, -6 dBFS at 1.5 kHz, with DWA          >= 80 dB      51.4 dB     ss_cold            -28.6 dB   model
+SNDR at tt, ss_hot, ff_cold                 >= 80 dB      84.6 dB     ss_hot             +4.6 dB    model
+supply spur, 20 mV at 1 kHz on AVDD         <= -70 dBFS   -62.8 dBFS  ss_cold sample 3   -7.2 dB    model
+supply spur at tt, ss_hot, ff_cold          <= -70 dBFS   -99.4 dBFS  ff_cold sample 3   +29.4 dB   model
+offset after the 27 C trim, -40 to 105 C    <= 1 mV       0.39 mV     tt sample 7        +0.61 mV   model
+model against transistors, DC mean          <= 1 % FS     0.75 %      ss_cold, +0.44 V   +0.25 %    model, int1 extracted
+DC transfer error over 100 cycles           <= 1 % FS     0.75 %      ss_cold, +0.44 V   +0.25 %    int1 extracted
+sine SINAD, -6 dBFS at 6.4 kHz, 400 cycles  >= 60 dB      82.5 dB     tt                 +22.5 dB   int1 extracted
+start-up after the supply ramp              <= 50 cycles  11 cycles   ss_cold            39 cycles  int1 extracted
+total power                                 <= 1300 uW    599 uW      tt                 701 uW     int1 extracted
+ota1 DC gain with its integrator load       >= 60 dB      67.9 dB     ss_cold            +7.9 dB    ota1 extracted
+ota1 phase margin                           >= 60 deg     81.1 deg    tt                 +21.1 deg  ota1 extracted
+ota1 PSRR at DC, 20 samples                 >= 50 dB      69.2 dB     ss_cold sample 17  +19.2 dB   ota1 extracted
+ota2 phase margin with the quantizer load   >= 60 deg     83.7 deg    tt                 +23.7 deg  schematic
+quantizer threshold error, 20 samples       <= 0.25 LSB   0.095 LSB   ff_cold sample 3   0.155 LSB  schematic
+DWA bench failures                          0             0           logic                         Icarus
+unknown outputs after reset                 0             0           logic                         Icarus
+route violations of the DWA logic           0             0           flow                          OpenROAD
+setup slack, slow and fast, 5 % derate      >= 0 ns       2.92 ns     ss_100C_1v60       2.92 ns    OpenROAD
+hold slack, slow and fast, 5 % derate       >= 0 ns       0.21 ns     ff_n40C_1v95       0.21 ns    OpenROAD
+==========================================  ============  ==========  =================  =========  =====================
+
+The project's own rows are given in the next table, in the same way.
+
+=====================================  ============  ===============  ================  =========  ==============
+figure                                 limit         worst            where             margin     source
+=====================================  ============  ===============  ================  =========  ==============
+int1 settling error, 0.8 V steps       <= 49 uV      23.9 mV          ss_cold           missed     int1 extracted
+int1 settling at tt, ss_hot, ff_cold   <= 49 uV      0.33 uV          ss_hot            48.7 uV    int1 extracted
+ladder taps at the strobe              <= 1 mV       1.85 mV          ff_cold           missed     int1 extracted
+int1 CM recovery after a 100 mV step   <= 20 cycles  14 cycles        ss_cold           6 cycles   int1 extracted
+int2 CM recovery after a 100 mV step   <= 20 cycles  9 cycles         tt                11 cycles  int1 extracted
+dac1 unit spread from the extraction   <= 0.05 %     0.0063 %         ff_cold           0.044 %    int1 extracted
+ota2 output resistance at the strobe   <= 3.2 kOhm   3.11 kOhm        ss_hot            0.09 kOhm  schematic
+ota2 output capacitance at the strobe  <= 0.8 pF     0.78 pF          ss_hot            0.02 pF    schematic
+comparator changes between strobes     0             0                every corner                 schematic
+codes that differ from reltol 1e-4     0             0                every corner                 schematic
+bias diode current error               <= 2 %        1.25 %           ff_cold           0.75 %     schematic
+clock non-overlap                      8 to 20 ns    8.38 ns          ff_cold           0.38 ns    schematic
+delayed copy lag                       3 to 8 ns     3.34 to 7.36 ns  ff_cold, ss_cold  0.34 ns    schematic
+DWA through the d_cosim bridges        0 errors      0                every corner                 schematic
+=====================================  ============  ===============  ================  =========  ==============
+
+The model's SNDR per corner is given below with the SFDR of the same loop with
+DWA held off (DWA_EN low), which shows what the data-weighted averaging buys
+against the fixed-seed draw of the dac1 unit mismatch.
+
+=======  =============  =======  ================  =======
+corner   SNDR with DWA  SFDR     SNDR without DWA  SFDR
+=======  =============  =======  ================  =======
+tt       85.1 dB        96.3 dB  81.9 dB           85.2 dB
+ss_hot   84.6 dB        96.1 dB  81.7 dB           85.2 dB
+ss_cold  51.4 dB        51.6 dB  51.2 dB           51.4 dB
+ff_cold  85.2 dB        95.7 dB  82.0 dB           85.0 dB
+=======  =============  =======  ================  =======
+
+The 86 dB stretch figure is not reached. Total power splits into 582 uW from
+AVDD (with the 10 uA of IBIAS), 2.2 uW from DVDD and 15 uW net from the
+references. The flow's power report gives 6.4 uW for the DWA logic at its
+corner. The DWA logic is 201 standard cells of sky130_fd_sc_hd in 1530 um2.
+
+6. Offset trim
+--------------
+
+The trim is a signed capacitor injector on the first integrator's summing
+nodes. TRIM[4:0] is two's complement, and a higher code raises the output
+mean by 0.60 mV a step at the input (the bits gave 0.602, 1.205, 2.406,
+4.806 and -9.610 mV at tt in a development run of model/int1_runs.py). It corrects untrimmed offsets from -9.0 to
++9.6 mV. The procedure is run once, at 27 C:
+
+1. The input is shorted to VCM.
+2. For each trial code, at least 4,096 cycles of DOUT are passed through a
+   sinc-cubed decimator of length 32 and the decimated output is averaged.
+3. The code is found by a binary search on the sign of that mean, from the
+   sign bit down: a bit is kept when the mean at the trial code is not above
+   zero.
+4. The final code and the code above it are both averaged, and the one with
+   the smaller mean is kept.
+
+The trim bench runs this procedure on the model for 20 fixed-seed mismatch
+samples of the extracted int1, whose offset and trim steps come from int1
+transients at 27, -40 and 105 C, and then reads the offset at -40 and 105 C
+with the code found at 27 C. The table gives the worst sample.
+
+======================  =======  ============
+offset, input-referred  27 C     -40 to 105 C
+======================  =======  ============
+before trim (TRIM = 0)  3.67 mV  3.72 mV
+after the 27 C trim     0.30 mV  0.39 mV
+======================  =======  ============
+
+The codes found lie from -5 to +6. The sample standard deviation of the
+untrimmed offset at 27 C is 2.2 mV.
+
+7. Typical characteristics
+--------------------------
+
+The output spectrum of the model at ss_hot with a -6 dBFS tone at 1.5 kHz,
+with DWA on and off, is shown below. With DWA off the dac1 unit mismatch
+leaves the harmonics in the band, and DWA moves that error above the band.
+
+.. image:: spectrum.png
+
+The DC transfer error of the transistors (int1 extracted) and of the model
+over the same 100 cycles is shown below for the three DC inputs at every
+corner.
+
+.. image:: dc_transfer.png
+
+The model's input-referred offset of the 20 mismatch samples against
+temperature, before and after the 27 C trim, is shown below.
+
+.. image:: trim_offset.png
+
+The plots are made by tools/datasheet_plots.py from the folders of the CI
+run named in section 5 (`python3 tools/datasheet_plots.py
+build/signoff/labdsm --out doc`).
+
+8. Layout
+---------
+
+The first integrator is drawn as one cell, int1, of 533 by 213 um, with dac1
+in the middle, ota1 on the right and the trim on the left. The dac1 units are
+placed in common centroid with a ring of dummy units, both sides interleaved,
+and the ota1 input pair is interdigitated with its halves mirrored. It passes
+DRC and LVS in the CI run, and its extraction is what every bench above
+simulates.
+
+.. image:: int1_layout.png
+
+9. Open items
+-------------
+
+The items below are not met and stand in signoff/pending, which CI prints.
+
+- At ss_cold the dac1 and trim transmission gates are nearly off at mid-rail,
+  so int1 misses its settling row (23.9 mV), and the model, which takes int1's
+  sampling from block runs at that corner, gives 51.4 dB of SNDR and a
+  -62.8 dBFS supply spur there (doc/failures/dac1-switches-ss-cold.rst). The
+  switches are to be widened. The whole-modulator DC rows still pass at
+  ss_cold, because the loop's steps are small.
+- The ladder taps are 1.1 to 1.9 mV from their divider values at the strobe,
+  against 1 mV, because the trim's return switches kick the middle of the
+  ladder just before it. The kick is common to the two taps of each
+  comparator, whose difference stays within 1.1 mV (0.011 LSB).
+- A review of the DWA top and the model found that the DWA logic feeds back
+  -FS for the three cycles of its reset release, that the model clips
+  neither integrator, and that its five-point sampled-charge table hides a
+  third-order sampling term from the SNDR run (doc/design_review.rst,
+  section 5). These are not changed yet.
+- The whole-modulator transient costs 6.7 CPU s a cycle against a 3 s budget,
+  and CI takes longer than its 30-minute aim.
+- Smaller items: the source junction areas of even-finger devices, the skew of
+  the clock generator's complements, and the MIM overlap capacitance that
+  Magic adds on top of the MIM devices.

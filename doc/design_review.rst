@@ -307,3 +307,77 @@ comparator. The cases below were shown with runs of the schematic.
      - The budget row is about 150 uW, and the transistor total about
        800 uW, still under the 1.3 mW limit.
      - power bench (power row).
+
+5. Review of the DWA top and the model
+--------------------------------------
+
+The DWA logic's reset and enable synchronisers and the real-number model with
+its block runs were reviewed by a reviewer who had only the specification, the
+plan and the changed files. The cases below were worked through with Icarus
+runs of the model and the RTL, some with the parameter files of CI's block
+runs, and with the kit's Liberty tables. None is fixed yet, and each stands in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - D1
+     - While the DWA core is held in reset, SEL is 0 and dac1 feeds back
+       -FS. The two-register release holds it for three falling edges of
+       P1, where the old top held it for one, with dac2 already following
+       the code. At +0.44 V int1 gains 0.62 V a cycle and reaches about
+       1.9 V differential in the model.
+     - serious
+     - Reset only the pointer, load SEL and DOUT on every fall of P1, and
+       make the reset value the mid code (00001111, DOUT 4), which feeds
+       back zero.
+     - dwa_bench and dwa_cosim after the change; pending row
+       dwa_reset_feedback.
+   * - D2
+     - The flow's slow corner is ss_100C_1v60, while ss_n40C_1v60 is up to
+       4 % slower in clock-to-Q and 12 % in reset-to-Q.
+     - minor
+     - Add ss_n40C_1v60 to the flow's corners and to its timing runs. The
+       2.92 ns of setup slack covers it today.
+     - dwa_flow bench; pending row dwa_flow_cold_corner.
+   * - M1
+     - The model bounds neither integrator and extends its +-0.6 V
+       virtual-ground table linearly. With the reset of D1, a sweep of the
+       DC input from 0.432 to 0.448 V moved the model's mean by up to
+       1.5 % FS against the same model clipped at 1 V, past the 1 %
+       agreement limit. The three CI inputs agree within 0.75 %.
+     - serious while D1 stands
+     - Extend the DC sweep to the swing limit and clip both integrators
+       there, tested against the recovery from twice full scale.
+     - dcsteps bench (model_agreement); pending row model_swing_limit.
+   * - M2
+     - The sampled-charge table has five points joined by straight lines,
+       and the -6 dBFS tone peaks at 0.4 V, so an odd curve x + kx^3 is a
+       straight line over the tone's range. A curve with -80 dBc of HD3
+       gives none in the model.
+     - serious
+     - Null all nine DAC levels and fit a polynomial, with a test that a
+       known cubic gives its HD3 within 1 dB.
+     - sndr bench; pending row model_charge_table_points.
+   * - M3
+     - params.py takes 20 ns of each phase 2 for the non-overlap and the
+       delayed edge, a value typed from the clockgen bench (11 to 26 ns).
+     - minor
+     - Take it from the clock generator's run at the corner. The settling
+       time is at least 19 time constants, so no figure moves.
+     - pending row model_phase_edges_typed.
+   * - M4
+     - The trim search takes the direction of the trim (a higher code
+       raises the mean) as a constant, although the bench measures each
+       bit's signed step.
+     - minor
+     - The direction is a property of the design that the datasheet
+       states, and the search must not follow a wrong unit. The planted
+       trim fault shows that a wrong sign unit fails offset_after_trim.
+     - trim bench with tests/faults/trim_sign_unit.patch.

@@ -69,5 +69,16 @@ needs ota1's thermal and flicker terms together at or below 5.8 uV, and
 they reach 12.7 uV at ss_hot, so the stretch row is not expected to be met
 without a larger input pair or chopping.
 
-The model's sndr row will take these terms from the same bench at its own
+The model's sndr row takes these terms from the same bench at its own
 corner, so this table is a design check and not the figure that is judged.
+
+4. Against the model
+--------------------
+
+In the CI run of 2026-12-23 on commit 57ad393 the model gave 85.1, 84.6 and
+85.2 dB at tt, ss_hot and ff_cold, within 0.7 dB of the budget's 84.5, 83.9
+and 85.2 dB. The model draws the dac1 unit mismatch and runs the real loop
+with its thresholds, where the budget keeps the plan's values for those
+terms. At ss_cold the model gave 51.4 dB, because int1's sampling switches
+are too slow at that corner (doc/failures/dac1-switches-ss-cold.rst), which
+no noise term shows.

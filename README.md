@@ -29,8 +29,11 @@ both sides interleaved, and ota1's input pair is interdigitated with its halves 
 
 The picture is made from the drawn int1 by tools/layout_png.py (`make layout-png`). int1 is 533 by 213 um,
 with dac1 in the middle, ota1 on the right and the trim on the left.
-The DWA pointer is SystemVerilog in rtl/, run inside the ngspice top level through d_cosim and Verilator, with
-transistor buffers (dwaio) on both sides of the bridges.
+The DWA logic is SystemVerilog in rtl/ (dwa_top.sv with its reset and enable synchronisers around dwa.sv), run inside
+the ngspice top level through d_cosim and Verilator, with transistor buffers (dwaio) on both sides of the bridges. It
+is also taken through the stock OpenROAD flow on sky130_fd_sc_hd by flow/dwa.sh. The real-number SystemVerilog model
+of the loop in model/ instantiates the same RTL, and the model benches build its parameters from block runs of the
+extracted int1 and the other cells at each corner and mismatch sample. The datasheet is doc/datasheet.rst.
 
 | cell       | content |
 |------------|---------|
@@ -47,62 +50,68 @@ transistor buffers (dwaio) on both sides of the bridges.
 
 ## 2. Results
 
-Each figure below comes from the run of `bash .ci/run` on a clean clone of this tree, made on this machine on
-2026-12-23, which ran `signoff run` whole on signoff/int1.toml (SIGNOFF PASS) and signoff/labdsm.toml (SIGNOFF
-OPEN, because the rows listed in signoff/pending are not met yet). The source column says what was simulated.
-"int1 extracted" means that int1, with ota1, dac1 and trim inside it, is simulated from its Magic extraction and
-every other block from its schematic. Mismatch figures take the worst of 20 fixed-seed samples.
+The table follows the datasheet (doc/datasheet.rst, section 5), where every row, its margin and the project's own
+rows are listed. Each figure comes from the CI run of 2026-12-23 on commit 57ad393, which ran `signoff run` whole on
+signoff/int1.toml and signoff/labdsm.toml on a clean clone. "int1 extracted" means the whole modulator with int1 from
+its Magic extraction, and "model" the real-number model parameterised from block runs of that extraction at the same
+corner and sample. The worst value is over tt, ss_hot, ss_cold and ff_cold and over the mismatch samples of the row.
 
-| figure                                  | source          | tt       | ss_hot   | ss_cold  | ff_cold  | limit |
-|-----------------------------------------|-----------------|----------|----------|----------|----------|-------|
-| sine SINAD, -6 dBFS at 6.4 kHz          | int1 extracted  | 79.6 dB  |          |          |          | >= 60 dB |
-| DC transfer error, worst of three inputs| int1 extracted  | 0.25 %   | 0.25 %   | 0.50 %   | 0.25 %   | <= 1 % of full scale |
-| start-up, cycles after the ramp         | int1 extracted  | 0        | 6        | 11       | 7        | <= 50 cycles |
-| total power                             | int1 extracted  | 600 uW   |          |          |          | <= 1300 uW |
-| int1 common-mode step recovery          | int1 extracted  | 10       | 9        | 15       | 10       | <= 20 cycles |
-| int2 common-mode step recovery          | int1 extracted  | 9        | 9        | 5        | 8        | <= 20 cycles |
-| ota1 DC gain with integrator load       | ota1 extracted  | 70.2 dB  | 68.8 dB  | 67.9 dB  | 70.9 dB  | >= 60 dB |
-| ota1 phase margin, integrating phase    | ota1 extracted  | 81.1 deg | 82.0 deg | 89.9 deg | 81.6 deg | >= 60 deg |
-| ota1 PSRR at DC                         | ota1 extracted  | 88.8 dB  | 85.4 dB  | 69.2 dB  | 83.0 dB  | >= 50 dB |
-| int1 settling error, 0.8 V step         | int1 extracted  | 0.10 uV  | 0.33 uV  |          | 0.05 uV  | <= 49 uV |
-| dac1 sampling unit spread               | int1 extracted  | 0.0056 % | 0.0050 % | 0.0050 % | 0.0063 % | <= 0.05 % |
-| ota2 phase margin with its load         | schematic       | 83.7 deg | 84.0 deg | 93.6 deg | 84.4 deg | >= 60 deg |
-| quantizer threshold error               | schematic       | 0.085 LSB| 0.075 LSB| 0.075 LSB| 0.095 LSB| <= 0.25 LSB |
-| comparator changes between strobes      | schematic       | 0        | 0        | 0        | 0        | 0 |
-| bias diode current error                | schematic       | 1.08 %   | 0.91 %   | 0.85 %   | 1.25 %   | <= 2 % |
-| clock non-overlap                       | schematic       | 11.2 ns  | 14.8 ns  | 19.0 ns  | 8.4 ns   | 8 to 20 ns |
-| DWA through the bridges, errors         | schematic       | 0        | 0        | 0        | 0        | 0 |
+| figure                                   | limit        | worst       | at                | source          |
+|------------------------------------------|--------------|-------------|-------------------|-----------------|
+| SNDR, -6 dBFS at 1.5 kHz, with DWA       | >= 80 dB     | 51.4 dB     | ss_cold           | model           |
+| SNDR at tt, ss_hot and ff_cold           | >= 80 dB     | 84.6 dB     | ss_hot            | model           |
+| supply spur, 20 mV at 1 kHz on AVDD      | <= -70 dBFS  | -62.8 dBFS  | ss_cold sample 3  | model           |
+| supply spur at tt, ss_hot and ff_cold    | <= -70 dBFS  | -99.4 dBFS  | ff_cold sample 3  | model           |
+| offset after the 27 C trim               | <= 1 mV      | 0.39 mV     | tt sample 7       | model           |
+| model against transistors, DC mean       | <= 1 % FS    | 0.75 %      | ss_cold, +0.44 V  | model, int1 extracted |
+| DC transfer error over 100 cycles        | <= 1 % FS    | 0.75 %      | ss_cold, +0.44 V  | int1 extracted  |
+| sine SINAD, -6 dBFS at 6.4 kHz           | >= 60 dB     | 82.5 dB     | tt                | int1 extracted  |
+| start-up after the supply ramp           | <= 50 cycles | 11 cycles   | ss_cold           | int1 extracted  |
+| total power                              | <= 1300 uW   | 599 uW      | tt                | int1 extracted  |
+| ota1 DC gain with its integrator load    | >= 60 dB     | 67.9 dB     | ss_cold           | ota1 extracted  |
+| ota1 phase margin                        | >= 60 deg    | 81.1 deg    | tt                | ota1 extracted  |
+| ota1 PSRR at DC, 20 samples              | >= 50 dB     | 69.2 dB     | ss_cold sample 17 | ota1 extracted  |
+| ota2 phase margin                        | >= 60 deg    | 83.7 deg    | tt                | schematic       |
+| quantizer threshold error, 20 samples    | <= 0.25 LSB  | 0.095 LSB   | ff_cold sample 3  | schematic       |
+| DWA bench, reset test, route violations  | 0            | 0           |                   | Icarus, OpenROAD |
+| DWA setup and hold slack, 5 % derate     | >= 0 ns      | 2.92, 0.21 ns | slow, fast      | OpenROAD        |
+| int1 settling error, 0.8 V steps         | <= 49 uV     | 23.9 mV     | ss_cold           | int1 extracted  |
+| ladder taps at the strobe                | <= 1 mV      | 1.85 mV     | ff_cold           | int1 extracted  |
 
-The int1 settling row is judged in signoff/int1.toml, at its own corners tt, ss_hot and ff_cold. The DC inputs are -0.48, +0.04 and +0.44 V differential, each averaged
-over 100 cycles after 20. One code in 100 cycles is 0.25 % of full scale. The power splits into 582 uW from
-AVDD (with the 10 uA of IBIAS), 3.1 uW from DVDD and 15 uW net from the references, and the comparator
-preamplifiers take 80 uA of it. The extracted dac1 unit is 522.6 fF at tt, of which 22.7 fF is the overlap
-that Magic adds under each MIM (signoff/pending). The ota1 noise figures are estimates from .noise, since
-ngspice's devices are silent in transient, and doc/noise.rst turns them into the in-band budget, which leaves
-83.9 dB of SNDR at ss_hot. The shortest bench of each block was also run at the crossings outside CI
-(doc/crossings.rst).
+The model's SNDR is 84.6 to 85.2 dB at tt, ss_hot and ff_cold with DWA, and 81.7 to 82.0 dB with DWA held off, which
+leaves the dac1 mismatch harmonics in the band. The 86 dB stretch is not reached. Four planted faults are caught:
+ota1's Miller capacitors ahead of their nulling resistors (ota1_stability), a dac1 bottom plate on the wrong switch net
+(LVS of dac1), the negative-weight trim unit on the positive tap (offset_after_trim) and a pointer that advances by one
+less than the code (dwa_bench).
 
-The real-number model, and with it the SNDR, supply-spur, trim and model-agreement rows, is not built yet, and
-neither is the DWA logic's flow through OpenROAD.
+At ss_cold the dac1 and trim transmission gates are nearly off at mid-rail, so int1 misses its settling row there, and
+the model, which takes int1's sampling from block runs at that corner, misses the SNDR and supply-spur rows there. The
+ladder taps are 1.1 to 1.9 mV from their divider values at the strobe, against 1 mV, with the kick common to each
+comparator's pair of taps. These rows stand in signoff/pending with their causes (doc/failures/dac1-switches-ss-cold.rst),
+and both configurations end in SIGNOFF OPEN. A review of the DWA top and the model (doc/design_review.rst, section 5)
+found that reset feeds back -FS for three cycles, that the model clips neither integrator and that its five-point
+sampled-charge table hides a third-order term; these stand in signoff/pending too.
 
 ## 3. Simulation cost
 
-The tt sine run of the CI run above simulated 1,111 kit devices at 7.2 CPU seconds a clock cycle, from
-ngspice's rusage, against the plan's budget of 3 s. At the default reltol the comparator and clock generator
-nodes hold less charge than ngspice's chgtol, so their jumps pass the truncation check. The decks keep the
-default reltol and hold the time step at 0.5 ns around each clock edge (benches/labdsm_steps.inc), which the
-quantizer_repeat bench checks against a run at reltol 1e-4 at every corner. The d_cosim bridges would also lower
-trtol to 1 for the whole circuit, and the decks keep it at 7 (xtrtol). The whole CI run took 3,392 s (57
-minutes) on this machine's 8 cores, against an aim of 30 minutes, and the 400-cycle sine run alone takes about
-48 minutes. Both misses stand in signoff/pending.
+The tt sine run of the CI run above simulated 1,111 kit devices at 6.7 CPU seconds a clock cycle, from ngspice's
+rusage, against the plan's budget of 3 s. At the default reltol the comparator and clock generator nodes hold less
+charge than ngspice's chgtol, so their jumps pass the truncation check. The decks keep the default reltol and hold the
+time step at 0.5 ns around each clock edge (benches/labdsm_steps.inc), which the quantizer_repeat bench checks against
+a run at reltol 1e-4 at every corner. The d_cosim bridges would also lower trtol to 1 for the whole circuit, and the
+decks keep it at 7 (xtrtol). The model benches add int1 transients of 2.2 to 2.6 CPU s a cycle (20 to 34 cycles a run)
+and a model run of 2^16 cycles in Icarus takes about 10 s. The rows of signoff/labdsm.toml took 3,306 s on this
+machine's 8 cores in the CI run above. The CI run of the final tree (commit a5a68d0) took 4,180 s, of which 960 s
+went to the three planted faults of signoff/labdsm.toml, against an aim of 30 minutes. Both misses stand in
+signoff/pending.
 
 ## 4. Tools
 
 The project needs the sign-off command `signoff`, installed on the build machine. Only a run whose last line
 is SIGNOFF PASS is signed off. It also needs ngspice 45 with d_cosim and its vlnggen script, Verilator, Icarus
-Verilog, xschem, Magic, netgen, KLayout with its Python module, Python 3 with NumPy and pytest, and the SKY130
-PDK under PDK_ROOT. tools/setup.sh installs
-the Debian and Python packages and stops where a tool of the machine image is missing.
+Verilog, xschem, Magic, netgen, KLayout with its Python module, OpenROAD-flow-scripts with Yosys, OpenROAD and OpenSTA,
+Python 3 with NumPy and pytest, and the SKY130 PDK under PDK_ROOT. tools/setup.sh installs the Debian and Python
+packages and stops where a tool of the machine image is missing. The datasheet plots need Matplotlib, which CI does not.
 
 ## 5. Commands
 
@@ -110,10 +119,13 @@ The commands below set up and run everything on a fresh machine.
 
 | command     | what it does |
 |-------------|--------------|
-| `make sine` | sets up, netlists the schematics, builds the d_cosim library and converts the default sine at tt with the whole modulator, printing its SINAD (about an hour of one core) |
+| `make sine` | sets up, netlists the schematics, builds the d_cosim library and converts the default sine at tt with the whole modulator, printing its SINAD (about 45 minutes of one core) |
 | `make test` | sets up and builds the same, runs the measurement tests and `signoff run` on each configuration in signoff/ |
+| `make dwa-bench` | runs the self-checking DWA bench in Icarus |
+| `make dwa-flow` | takes the DWA logic through the stock OpenROAD flow and prints its route violations and slacks |
 | `make crossings` | runs the shortest bench of each block at the corners outside CI (doc/crossings.rst) |
 | `make layout-png` | draws doc/int1_layout.png from the drawn int1 |
+| `python3 tools/datasheet_plots.py build/signoff/labdsm --out doc` | draws the datasheet's curves from a finished sign-off run |
 
 CI runs `bash .ci/run`, which prints signoff/pending and calls `make test`. A single bench runs alone with
 `signoff sim signoff/labdsm.toml BENCH --corner tt`.
