@@ -74,11 +74,16 @@ build/cosim/dwa_cosim.so: $(DWA_RTL)
 # ------------------------------------------------------------------------------
 # DWA reset test in Icarus
 # ------------------------------------------------------------------------------
+# The sign-off rows judge both figures, so the target fails only when the
+# bench can't be built or run, or leaves out a figure.
 .PHONY: dwa-reset
 
 dwa-reset: build/dwa/dwa_reset.vvp
-	vvp -n $< | tee build/dwa/dwa_reset.log
-	@grep -q '^unknown_outputs = 0$$' build/dwa/dwa_reset.log
+	@vvp -n $< > build/dwa/dwa_reset.log; status=$$?; cat build/dwa/dwa_reset.log; \
+	    if [ $$status -ne 0 ]; then echo "dwa_reset: vvp exited with $$status" >&2; exit 1; fi
+	@for figure in reset_code_errors unknown_outputs; do \
+	    grep -q "^$$figure = [0-9][0-9]*$$" build/dwa/dwa_reset.log || \
+	        { echo "dwa_reset: no $$figure figure (see build/dwa/dwa_reset.log)" >&2; exit 1; }; done
 
 build/dwa/dwa_reset.vvp: benches/dwa_reset.sv rtl/dwa_top.sv rtl/dwa.sv
 	@mkdir -p build/dwa
@@ -105,8 +110,8 @@ build/dwa/dwa_bench.vvp: benches/dwa_bench.sv rtl/dwa_top.sv rtl/dwa.sv
 # DWA logic through the stock OpenROAD flow
 # ------------------------------------------------------------------------------
 # flow/dwa.sh runs $(FLOW_HOME) with flow/dwa/config.mk, its work in
-# build/flow/, then OpenSTA at the slow and fast corners, and prints the routing
-# violations and the worst slacks.
+# build/flow/, then OpenSTA at the two slow corners and the fast one, and prints
+# the routing violations and the worst slacks.
 .PHONY: dwa-flow
 
 dwa-flow:

@@ -23,11 +23,12 @@
 +   v(xdut.xint1.xota_rtp)=0.9 v(xdut.xint1.xota_rtn)=0.9 v(xdut.xint1.xota_rbp)=0.717 v(xdut.xint1.xota_rbn)=0.717
 +   v(xdut.xint2.xota.rtp)=0.9 v(xdut.xint2.xota.rtn)=0.9 v(xdut.xint2.xota.rbp)=0.707 v(xdut.xint2.xota.rbn)=0.707
 
+.include labdsm_latches.inc
+
 .save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-.tran 2n {tstart + cycles * tclk} 0 10n
+.tran 2n {tstart + cycles * tclk} 0 {step_limit}
 
 .control
-set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -16,6 +16,8 @@
 // DWA_EN counts STAGES edges after it was sampled. STAGES = 0 checks dwa alone.
 // Outputs are compared on each rising edge of clk, half a period after the
 // falling edge that registered them, and 1 ns after RST_N falls.
+// Reset holds the mid code, four units from unit 0, so that dac1 feeds back
+// zero, and the first code after it starts at unit 4.
 module dwa_check #(
     parameter int STAGES = 2,
     parameter int SHOWN  = 20
@@ -30,6 +32,8 @@ module dwa_check #(
     output int         pointer
 );
 
+    localparam int MID = 4;
+
     int         cycle     = 0;
     int         released  = 0;
     int         from      = 0;
@@ -39,7 +43,7 @@ module dwa_check #(
 
     initial begin
         failures = 0;
-        pointer  = 0;
+        pointer  = MID;
         for (int k = 0; k <= STAGES; k++)
             enabled[k] = 1'b0;
     end
@@ -79,10 +83,10 @@ module dwa_check #(
     always @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             released  = 0;
-            pointer   = 0;
+            pointer   = MID;
             from      = 0;
-            want_sel  = 8'd0;
-            want_dout = 4'd0;
+            want_sel  = units(0, MID);
+            want_dout = 4'(MID);
             for (int k = 0; k <= STAGES; k++)
                 enabled[k] = 1'b0;
         end else begin
@@ -174,18 +178,18 @@ module dwa_bench;
     endtask
 
     // A release from reset: two codes fall in the synchroniser's edges and are
-    // dropped, then rotation starts from unit 0.
+    // dropped while the mid code stays, then rotation starts from unit 4.
     task automatic release_reset(input string what);
         @(posedge clk);
         #100 rst_n = 1'b1;
         therm = 8'b1111_0000;
-        expect_outputs(8'd0, 4'd0, {what, ", first edge after release"});
+        expect_outputs(8'b0000_1111, 4'd4, {what, ", first edge after release"});
         apply(thermometer(6));
-        expect_outputs(8'd0, 4'd0, {what, ", second edge after release"});
+        expect_outputs(8'b0000_1111, 4'd4, {what, ", second edge after release"});
         apply(thermometer(3));
-        expect_outputs(8'b0000_0111, 4'd3, {what, ", first code after release"});
+        expect_outputs(8'b0111_0000, 4'd3, {what, ", first code after release"});
         apply(thermometer(2));
-        expect_outputs(8'b0001_1000, 4'd2, {what, ", second code after release"});
+        expect_outputs(8'b1000_0001, 4'd2, {what, ", second code after release"});
     endtask
 
     logic [7:0] code;

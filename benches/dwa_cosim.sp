@@ -12,17 +12,18 @@ vddd  dvdd 0 {dvdd}
 vssd  dvss 0 0
 vp1   p1_src 0     pulse(0 {vdd} 10n 2n 2n 'period / 2 - 20n' {period})
 rp1   p1_src p1    50
-vrst  rst_n 0      pwl(0 0 100n 0 102n {vdd})
+vrst  rst_n 0      pwl(0 0 100n 0 102n {vdd} 12600n {vdd} 12602n 0)
 ven   dwa_en 0     pwl(0 {vdd} 7852.5n {vdd} 7854.5n 0)
 
 * ------------------------------------------------------------------------------
 * Thermometer codes 3 5 8 0 7 2 6 1 4 3 5 2 7 8, one a cycle from cycle 2
 * ------------------------------------------------------------------------------
 * RST_N rises before the first falling edge of P1 and the reset synchroniser
-* releases the pointer on the second, so cycles 0 and 1 stay in reset and the
-* codes start in cycle 2. Code 9 is the bubble code 00001011. DWA_EN falls in
-* cycle 10 and its synchroniser holds it two edges, so the pointer stops from
-* code 10 on.
+* releases the pointer on the second, so cycles 0 and 1 hold the mid code and
+* the codes start in cycle 2 from unit 4. Code 9 is the bubble code 00001011.
+* DWA_EN falls in cycle 10 and its synchroniser holds it two edges, so the
+* pointer stops from code 10 on. RST_N falls again in cycle 16, while P1 is
+* high.
 vth0 th0 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd})
 vth1 th1 0 pwl(0 0 1602.5n 0 1604.5n {vdd} 3946.25n {vdd} 3948.25n 0 4727.5n 0 4729.5n {vdd}
 + 7071.25n {vdd} 7073.25n 0 7852.5n 0 7854.5n {vdd})
@@ -82,14 +83,14 @@ cpad3 dout3 0 1p
 * ------------------------------------------------------------------------------
 * Delay from P1 falling to SEL at the DAC inverters
 * ------------------------------------------------------------------------------
-* Cycle 3 turns units 0 to 2 off and units 3 to 7 on.
-.meas tran sel_off trig v(p1) val='vdd / 2' fall=4 targ v(selb0) val='dvdd / 2' rise=1 td='3 * period'
+* Cycle 3 turns units 4 to 6 off and units 7 and 0 to 3 on.
+.meas tran sel_off trig v(p1) val='vdd / 2' fall=4 targ v(selb4) val='dvdd / 2' rise=1 td='3 * period'
 .meas tran sel_on  trig v(p1) val='vdd / 2' fall=4 targ v(selb7) val='dvdd / 2' fall=1 td='3 * period'
 .meas tran sel_delay_ns param='max(sel_off, sel_on) * 1e9'
 
 .save v(dvdd) v(p1) v(selb0) v(selb1) v(selb2) v(selb3) v(selb4) v(selb5) v(selb6) v(selb7)
 +     v(dout0) v(dout1) v(dout2) v(dout3)
-.tran 1n '16 * period'
+.tran 1n '17 * period'
 
 .control
 set num_threads=1
@@ -102,7 +103,7 @@ linearize v(dvdd) v(p1) v(selb0) v(selb1) v(selb2) v(selb3) v(selb4) v(selb5) v(
 let step     = 1e-9
 let period   = 781.25e-9
 let half     = v(dvdd)[0] / 2
-let pointer  = 0
+let pointer  = 4
 let failures = 0
 let cycle    = 2
 set counts   = ( 3 5 8 0 7 2 6 1 4 3 5 2 7 8 )
@@ -155,18 +156,20 @@ foreach count $counts
   let cycle = cycle + 1
 end
 
-* Reset state before the first falling edge of P1, and at both checks of
-* cycles 0 and 1 while the reset synchroniser releases
-set instants = ( 300e-9 389.6e-9 689.6e-9 1170.85e-9 1470.85e-9 )
+* Mid code at both checks of cycles 0 and 1 while the reset synchroniser
+* releases, and from the second reset on: units 0 to 3 and DOUT 4. Verilator
+* starts every register at zero and sees no edge of RST_N at power-up, so the
+* asynchronous load is checked at the second reset, 200 ns before P1 falls.
+set instants = ( 389.6e-9 689.6e-9 1170.85e-9 1470.85e-9 12800e-9 12889.6e-9 13189.6e-9 )
 foreach instant $instants
   let index = floor($instant / step + 0.5)
-  let code = (v(dout0)[index] gt half) + (v(dout1)[index] gt half) + (v(dout2)[index] gt half) + (v(dout3)[index] gt half)
-  let code = code + (v(selb0)[index] lt half) + (v(selb1)[index] lt half) + (v(selb2)[index] lt half) + (v(selb3)[index] lt half)
-  let code = code + (v(selb4)[index] lt half) + (v(selb5)[index] lt half) + (v(selb6)[index] lt half) + (v(selb7)[index] lt half)
-  if code  ne  0
-    echo "reset state at $instant s: $&code outputs on"
+  let wrong = (v(dout0)[index] gt half) + (v(dout1)[index] gt half) + (v(dout2)[index] lt half) + (v(dout3)[index] gt half)
+  let wrong = wrong + (v(selb0)[index] gt half) + (v(selb1)[index] gt half) + (v(selb2)[index] gt half) + (v(selb3)[index] gt half)
+  let wrong = wrong + (v(selb4)[index] lt half) + (v(selb5)[index] lt half) + (v(selb6)[index] lt half) + (v(selb7)[index] lt half)
+  if wrong  ne  0
+    echo "reset state at $instant s: $&wrong outputs wrong"
   end
-  let failures = failures + code
+  let failures = failures + wrong
 end
 echo "failures = $&failures"
 

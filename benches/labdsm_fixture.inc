@@ -36,8 +36,7 @@ rinn   srcn inn 1k
 vclk   clksrc 0 pulse(0 {vdd} {tstart} 2n 2n {tclk / 2 - 2n} {tclk})
 rclk   clksrc clk 50
 
-* At the default reltol the comparators jump to the other state in long steps
-* at the clock edges unless the steps there are held short.
+* time-step control
 .include labdsm_steps.inc
 
 * Reset is released one cycle after the supplies are up.

@@ -13,3 +13,5 @@
 +   v(xdut.xint1.xota_cmc)=0.717 v(xdut.xint2.xota.cmc)=0.707
 +   v(xdut.xint1.xota_rtp)=0.9 v(xdut.xint1.xota_rtn)=0.9 v(xdut.xint1.xota_rbp)=0.717 v(xdut.xint1.xota_rbn)=0.717
 +   v(xdut.xint2.xota.rtp)=0.9 v(xdut.xint2.xota.rtn)=0.9 v(xdut.xint2.xota.rbp)=0.707 v(xdut.xint2.xota.rbn)=0.707
+
+.include labdsm_latches.inc

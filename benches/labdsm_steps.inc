@@ -1,22 +1,49 @@
 * ==============================================================================
-* labdsm_steps.inc    short time steps at the clock edges
+* labdsm_steps.inc    time-step control of the whole-modulator decks
 * ==============================================================================
-* The comparator and clock generator nodes hold a few fC, under ngspice's
-* chgtol of 10 fC, so the truncation check never shortens the step for them.
-* This source puts a breakpoint every 0.5 ns from 2 to 35 ns after each rising
-* clock edge, where phase 1 rises and the comparators decide, and from 391 to
-* 406 ns after it, where phase 1 falls. It drives only its own resistor. TSTART
-* is the first rising clock edge, and the times assume the 1.28 MHz clock.
-vstep  stepwin 0 pwl(
-+ 0 0 2n 0 2.5n 1 3n 0 3.5n 1 4n 0 4.5n 1 5n 0 5.5n 1 6n 0 6.5n 1 7n 0 7.5n 1
-+ 8n 0 8.5n 1 9n 0 9.5n 1 10n 0 10.5n 1 11n 0 11.5n 1 12n 0 12.5n 1 13n 0
-+ 13.5n 1 14n 0 14.5n 1 15n 0 15.5n 1 16n 0 16.5n 1 17n 0 17.5n 1 18n 0 18.5n 1
-+ 19n 0 19.5n 1 20n 0 20.5n 1 21n 0 21.5n 1 22n 0 22.5n 1 23n 0 23.5n 1 24n 0
-+ 24.5n 1 25n 0 25.5n 1 26n 0 26.5n 1 27n 0 27.5n 1 28n 0 28.5n 1 29n 0 29.5n 1
-+ 30n 0 30.5n 1 31n 0 31.5n 1 32n 0 32.5n 1 33n 0 33.5n 1 34n 0 34.5n 1 35n 0
-+ 391n 0 391.5n 1 392n 0 392.5n 1 393n 0 393.5n 1 394n 0 394.5n 1 395n 0
-+ 395.5n 1 396n 0 396.5n 1 397n 0 397.5n 1 398n 0 398.5n 1 399n 0 399.5n 1
-+ 400n 0 400.5n 1 401n 0 401.5n 1 402n 0 402.5n 1 403n 0 403.5n 1 404n 0
-+ 404.5n 1 405n 0 405.5n 1 406n 0 781.25n 0
-+ ) r=0 td={tstart}
-rstep  stepwin 0 1k
+* At the default reltol a StrongARM can go from reset to a full decision
+* inside one time step, and land on the wrong side, because the truncation
+* check scales its tolerance with the node current and so passes the jump.
+* A pacing oscillator holds the step at 0.4 ns while the comparators decide
+* and at 2 ns while their latches hold through the fall of CLK. Its temporary
+* breakpoints, unlike a comb of fixed breakpoints, do not cut the step to a
+* tenth after each one.
+.options klu
+.param step_limit = 50n
+
+* The pacing oscillator and the DWA bridges are XSPICE devices, which cut
+* trtol to 1 unless xtrtol is set, and that would more than double the time
+* points. At 14 a 40-cycle sine run at tt took one decision two codes away
+* from its input.
+.control
+set xtrtol=7
+.endc
+
+* ------------------------------------------------------------------------------
+* Pacing
+* ------------------------------------------------------------------------------
+* pace_on is 1 from a few ns before P1 rises until every latch differential
+* passes 0.9 V, and 0.3 from the fall of CLK until P1 falls, while the
+* latches hold through the clock generator's switching. A StrongARM can
+* decide within 1.3 ns of P1's rise, inside one step, so the pacing starts as
+* the clock generator's RC delay node p1_slow passes 0.55 of the supply,
+* about 2 ns ahead of P1 at tt. pace_on drives only the oscillator's control
+* input. One small source a comparator keeps the derivatives that ngspice
+* evaluates short.
+bpace1 pace1 0 v = uramp(1 - abs(v(xdut.xquant.xcomp1.lp) - v(xdut.xquant.xcomp1.ln)) / 0.9)**2
+bpace2 pace2 0 v = uramp(1 - abs(v(xdut.xquant.xcomp2.lp) - v(xdut.xquant.xcomp2.ln)) / 0.9)**2
+bpace3 pace3 0 v = uramp(1 - abs(v(xdut.xquant.xcomp3.lp) - v(xdut.xquant.xcomp3.ln)) / 0.9)**2
+bpace4 pace4 0 v = uramp(1 - abs(v(xdut.xquant.xcomp4.lp) - v(xdut.xquant.xcomp4.ln)) / 0.9)**2
+bpace5 pace5 0 v = uramp(1 - abs(v(xdut.xquant.xcomp5.lp) - v(xdut.xquant.xcomp5.ln)) / 0.9)**2
+bpace6 pace6 0 v = uramp(1 - abs(v(xdut.xquant.xcomp6.lp) - v(xdut.xquant.xcomp6.ln)) / 0.9)**2
+bpace7 pace7 0 v = uramp(1 - abs(v(xdut.xquant.xcomp7.lp) - v(xdut.xquant.xcomp7.ln)) / 0.9)**2
+bpace8 pace8 0 v = uramp(1 - abs(v(xdut.xquant.xcomp8.lp) - v(xdut.xquant.xcomp8.ln)) / 0.9)**2
+bpace_on pace_on 0 v = min(1,
++ min(1, uramp(0.55 - v(xdut.xclock.p1_slow) / {vdd}) * 10) *
++ min(1, v(pace1) + v(pace2) + v(pace3) + v(pace4) + v(pace5) + v(pace6) + v(pace7) + v(pace8)) +
++ 0.3 * min(1, uramp(0.5 - v(clk) / {vdd}) * 5) * min(1, uramp(v(xdut.p1) / {vdd} - 0.2) * 3.3))
+
+* 2.5 GHz at 1, 0.5 GHz at 0.3, 1 kHz (no effect) below 0.02
+apace  pace_on pace pace_clock
+.model pace_clock triangle(cntl_array=[0 0.02 0.3 1] freq_array=[1e3 1e3 0.5e9 2.5e9] out_low=0 out_high=1 duty_cycle=0.5)
+rpace  pace 0 1k

@@ -29,10 +29,9 @@
 .meas tran total_uw param='avdd_uw + dvdd_uw + vrefp_uw + vrefn_uw + vcm_uw'
 
 .save i(vavdd) i(vdvdd) i(vrefp) i(vrefn) i(vvcm)
-.tran 2n {tstart + cycles * tclk} 0 10n
+.tran 2n {tstart + cycles * tclk} 0 {step_limit}
 
 .control
-set xtrtol=7
 run
 * Batch mode would run the .tran line a second time, without the measures.
 quit

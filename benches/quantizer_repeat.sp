@@ -25,18 +25,6 @@ rbias  avdd   ibias  10meg
 xbias  ibias  vbn    avdd  0  bias
 vclk   clksrc 0      pulse(0 {vdd} {tstart} 2n 2n {period / 2 - 2n} {period})
 rclk   clksrc clk    50
-.include labdsm_steps.inc
-
-* 0.4 pF of MIM on each phase net, as in the clockgen bench
-xclock clk p1 p1b p1d p1db p2 p2b p2d p2db avdd 0 clockgen
-xl1    p1   0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl1b   p1b  0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl1d   p1d  0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl1db  p1db 0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl2    p2   0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl2b   p2b  0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl2d   p2d  0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xl2db  p2db 0  sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 
 * ------------------------------------------------------------------------------
 * Input, one sine period of 0.9 V diff peak to peak over the run
@@ -53,7 +41,23 @@ cinn   inn    0      {csource}
 * ------------------------------------------------------------------------------
 * Quantizer and its loads
 * ------------------------------------------------------------------------------
-xdut   inp inn vrefp vrefn p1 vbn th0 th1 th2 th3 th4 th5 th6 th7 t14 t16 t18 avdd 0 quantizer
+* The clock generator and quantizer sit at the instance paths of the whole
+* modulator, so that labdsm_steps.inc applies to them as it stands. Each
+* phase net carries 0.4 pF of MIM, as in the clockgen bench.
+.subckt quantizer_stage INP INN VREFP VREFN CLK VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 AVDD AVSS
+xclock CLK P1 P1B P1D P1DB P2 P2B P2D P2DB AVDD AVSS clockgen
+xl1    P1   AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl1b   P1B  AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl1d   P1D  AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl1db  P1DB AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl2    P2   AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl2b   P2B  AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl2d   P2D  AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xl2db  P2DB AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+xquant INP INN VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T14 T16 T18 AVDD AVSS quantizer
+.ends quantizer_stage
+
+xdut   inp inn vrefp vrefn clk vbn th0 th1 th2 th3 th4 th5 th6 th7 avdd 0 quantizer_stage
 cth0   th0  0  20f
 cth1   th1  0  20f
 cth2   th2  0  20f
@@ -63,7 +67,10 @@ cth5   th5  0  20f
 cth6   th6  0  20f
 cth7   th7  0  20f
 
+.include labdsm_steps.inc
+
 .save v(th0) v(th1) v(th2) v(th3) v(th4) v(th5) v(th6) v(th7)
+.tran 48.828125n 47.65625u 0 {step_limit}
 
 * ------------------------------------------------------------------------------
 * Two runs, each decision read 1/8 period after its strobe and 1/16 period
@@ -85,7 +92,7 @@ while runs lt 2
   if runs eq 1
     option reltol=1e-4
   end
-  tran 48.828125n 47.65625u 0 10n
+  run
   linearize
   let k = 0
   foreach node th0 th1 th2 th3 th4 th5 th6 th7

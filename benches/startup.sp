@@ -12,13 +12,14 @@
 .param vfrom  = 0
 .include labdsm_fixture.inc
 
-.save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
-.tran 2n {tstart + cycles * tclk} 0 10n
+* The 100 cycles hold the 13 of the ramp, the 50 that the startup row allows
+* and the 31-cycle DOUT mean that judges cycle 50, with 6 to spare.
+.include labdsm_codes.inc
 
+* ------------------------------------------------------------------------------
+* Integrator outputs
+* ------------------------------------------------------------------------------
+.save v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .control
-set xtrtol=7
-run
-set wr_singlescale
-set wr_vecnames
 wrdata outputs.txt v(xdut.out1p) v(xdut.out1n) v(xdut.out2p) v(xdut.out2n)
 .endc

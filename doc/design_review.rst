@@ -90,28 +90,28 @@ The table lists the findings on the plan in the order they were raised.
      - serious
      - The model takes the signed step of each trim bit from int1
        transients at three temperatures.
-     - trim bench with the planted trim-sign fault
-       (tests/faults/trim_sign_unit.patch, which must fail
-       offset_after_trim).
+     - trim bench, and the planted trim-sign fault
+       (tests/faults/trim_sign_unit.patch), which must fail
+       trim_bit_weights, the one-run check of the same steps.
    * - R8
      - 1,200 devices at about 8.8 s a cycle made the sine run alone about
        an hour.
      - serious
      - At most about 1,000 devices and 3 s a cycle, one thread, settled
        initial conditions, and only the nets a measure reads saved.
-     - The tt sine run prints its CPU seconds a cycle and its kit device
-       count, which the README reports. The device count is met (970);
-       the CPU time a cycle is not (7.3 s in the CI run), because the
-       comparators need reltol 1e-4 (K2).
+     - The tt sine run prints its CPU seconds, time points a cycle and
+       kit device count, which the README reports with the figures of the
+       CI run (section 3 there).
    * - R9
      - 60 cycles from the start of a 10 us ramp left 47 after it, under the
        50-cycle limit, with nothing to show that the common modes stay.
      - minor
      - The startup bench runs 100 cycles, counts from the end of the ramp,
        and a cycle counts only if both common modes stay within 20 mV to
-       the end.
-     - startup bench (startup row), and the settling-count tests in
-       tests/test_bitstream.py.
+       the end. Finding V4 added the differential outputs and the DOUT
+       mean.
+     - startup bench (startup row), and the tests in
+       tests/test_startup.py.
    * - R10
      - The trim units were left out of the noise and PSRR budgets.
      - minor
@@ -188,15 +188,17 @@ The first runs of the assembled modulator showed the cases below.
        latch follows, so dac2 and the DWA register saw different codes and
        the first sine run gave 20 dB.
      - serious
-     - The comparator and clock generator nodes hold less than the 10 fC
-       chgtol, so the truncation check let their jumps pass. The decks
-       first ran at reltol 1e-4, and now keep the default reltol with the
-       step held at 0.5 ns around each clock edge (labdsm_steps.inc). The
-       tt sine run of CI took 7.2 CPU s a cycle.
-     - quantizer_repeat bench (quantizer_hold, quantizer_codes_vs_tight):
-       no change between strobes and no code that differs from a reltol
-       1e-4 run at any corner, against 51 changes at 1e-3 without the step
-       window. The cost stays open (whole_modulator_cost).
+     - The truncation check scales its tolerance with the capacitor
+       current, so a latch that jumps inside one step passes it. The decks
+       first ran at reltol 1e-4, then at the default reltol with a comb of
+       0.5 ns breakpoints around each clock edge (7.2 CPU s a cycle), and
+       now with a pacing oscillator that holds the step short from just
+       before P1 rises until the latches resolve, and while they hold
+       through the fall of CLK (labdsm_steps.inc,
+       doc/failures/strongarm-one-step-decision.rst).
+     - quantizer_repeat bench (quantizer_hold, quantizer_codes_vs_tight)
+       at every corner, and each decision of the loop runs against int2's
+       output at its strobe (loop_decisions_sine, loop_decisions_dc).
    * - K3
      - ota2's second-stage PMOS carries 16.7 uA while its CMFB sink is
        sized for 20 uA, so the CMFB gate sits below VBN and the ota2
@@ -315,8 +317,8 @@ The DWA logic's reset and enable synchronisers and the real-number model with
 its block runs were reviewed by a reviewer who had only the specification, the
 plan and the changed files. The cases below were worked through with Icarus
 runs of the model and the RTL, some with the parameter files of CI's block
-runs, and with the kit's Liberty tables. None is fixed yet, and each stands in
-signoff/pending.
+runs, and with the kit's Liberty tables. D1 and D2 are fixed, and the others
+stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -334,18 +336,20 @@ signoff/pending.
        the code. At +0.44 V int1 gains 0.62 V a cycle and reaches about
        1.9 V differential in the model.
      - serious
-     - Reset only the pointer, load SEL and DOUT on every fall of P1, and
-       make the reset value the mid code (00001111, DOUT 4), which feeds
-       back zero.
-     - dwa_bench and dwa_cosim after the change; pending row
-       dwa_reset_feedback.
+     - Reset loads the mid code (SEL 00001111, DOUT 4), which feeds back
+       zero, and the pointer to unit 4, so that the next code continues
+       the rotation.
+     - dwa_bench, dwa_reset (dwa_reset_code row) and dwa_cosim, which
+       checks the reset state after a second reset in the run, since
+       Verilator starts with RST_N already low.
    * - D2
      - The flow's slow corner is ss_100C_1v60, while ss_n40C_1v60 is up to
        4 % slower in clock-to-Q and 12 % in reset-to-Q.
      - minor
-     - Add ss_n40C_1v60 to the flow's corners and to its timing runs. The
-       2.92 ns of setup slack covers it today.
-     - dwa_flow bench; pending row dwa_flow_cold_corner.
+     - flow/dwa.sh times ss_n40C_1v60 beside the other two, and the slack
+       figures are the worst of the three. It is met without repair, so
+       the flow's own repair corners are unchanged.
+     - dwa_flow bench (dwa_setup_slack, dwa_hold_slack).
    * - M1
      - The model bounds neither integrator and extends its +-0.6 V
        virtual-ground table linearly. With the reset of D1, a sweep of the
@@ -378,6 +382,90 @@ signoff/pending.
        bit's signed step.
      - minor
      - The direction is a property of the design that the datasheet
-       states, and the search must not follow a wrong unit. The planted
-       trim fault shows that a wrong sign unit fails offset_after_trim.
-     - trim bench with tests/faults/trim_sign_unit.patch.
+       states, and the search must not follow a wrong unit. A wrong sign
+       unit gives a bit step of the wrong sign, which fails
+       trim_bit_weights.
+     - trim and trim_steps benches with tests/faults/trim_sign_unit.patch.
+
+6. Review of the first complete build
+-------------------------------------
+
+The first complete build (model, DWA flow and datasheet) was read and measured
+on CI's run folders by a reviewer who had the specification, the plan and the
+built tree. Each case below passed the rows of that build. V4 is fixed with D1.
+V1, V2, V3, V5 and V6 belong to the switch rework, which is not built yet, and
+stand in signoff/pending under the names given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - shown by
+   * - V1
+     - A transmission gate of nfet_01v8_lvt 2/0.15 and pfet_01v8 4/0.15
+       at ss, 1.62 V and -40 C conducts only in weak inversion from 0.8 to
+       1.1 V (217 kOhm at 0.9 V, 1.6 kOhm at tt), since the two
+       thresholds with body effect exceed the supply. Every switch that
+       passes VCM, the input or an integrator output sits in that band.
+     - serious
+     - Boost the NMOS gates or move the switched nodes out of the band,
+       with no terminal pair above AVDD. Widening alone must hold over
+       mismatch.
+     - int1_settling, sndr and supply_spur at ss_cold; pending rows
+       int1:spec:int1_settling, labdsm:spec:sndr, labdsm:spec:supply_spur.
+   * - V2
+     - The sampled-charge table nulls each level with a DAC code of the
+       same value, so the bottom plates' memory of the previous code sums
+       to zero there, while in the loop the previous code differs each
+       cycle. A residue of 3 to 5 % would take the SNDR to 76 dB.
+     - serious
+     - An int1 run with the input held and the previous code varied, a
+       memory term in the model, and int1_settling with a short phase 1.
+     - pending row model_tracking_memory.
+   * - V3
+     - dac2's switches scale with its capacitors and see the same band,
+       and no run sees int2's settling; the model takes int2 as ideal but
+       for its gain.
+     - minor
+     - Mend dac2 with dac1, add an int2 settling row at every corner and
+       carry int2's sampling error into the model.
+     - pending row int2_settling.
+   * - V4
+     - The start-up figure read only common modes. In CI's tt run both
+       integrators sat at +1.67 to +1.80 V differential from cycle 12 to
+       21, driven by the reset's -FS, while the figure read 0, since
+       outputs at opposite rails have a common mode of exactly VCM.
+     - serious
+     - The figure counts until both differential outputs stay inside
+       +-1.0 V, both common modes within 20 mV of VCM, and a 31-cycle
+       triangular mean of DOUT within 1 % of full scale of the input.
+       D1 removes the -FS drive.
+     - startup row, with a record at opposite rails in
+       tests/test_startup.py that must count its cycles.
+   * - V5
+     - offset_after_trim runs int1 at tt alone. CI's block runs give
+       -3.65 mV of offset at ss_cold against -0.46 mV at tt, so a slow die
+       trimmed at 27 C could drift by about 3 mV at -40 C.
+     - serious
+     - A row of the project's own that trims at 27 C on ss (1.62 V) and ff
+       (1.98 V) and reads the offset at -40 and 105 C on the same die.
+     - pending row trim_over_process.
+   * - V6
+     - The sign-off's models give the MIM 0.47 %/sqrt(um2) of mismatch,
+       the kit's classic model file 2.8 %/sqrt(um2), so DWA is judged
+       against the smaller, and labdsm.toml's comment quotes the larger.
+     - minor
+     - State both and print the SNDR with and without DWA at the larger
+       mismatch.
+     - pending row dwa_larger_mismatch.
+   * - V7
+     - With ideal parameters the model gives 92.46 dB against 92.5 dB from
+       an independent simulation of the same noise transfer function, and
+       the same codes two cycles later.
+     - none
+     - None needed in the model.
+     - the review's own comparison; no row.

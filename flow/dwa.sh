@@ -4,11 +4,12 @@
 # ==============================================================================
 # Runs OpenROAD-flow-scripts ($FLOW_HOME, sky130hd) on flow/dwa/config.mk with
 # its work under build/flow/, then OpenSTA on the routed netlist and its
-# extracted parasitics, once with the slow and once with the fast Liberty.
+# extracted parasitics, once with each of the ss_100C_1v60, ss_n40C_1v60 and
+# ff_n40C_1v95 Liberty files of sky130_fd_sc_hd.
 # The last three lines are the figures:
 #   route_violations = N    DRC violations after detailed routing
-#   setup_slack_ns = X      worst setup or recovery slack of both corners
-#   hold_slack_ns = Y       worst hold or removal slack of both corners
+#   setup_slack_ns = X      worst setup or recovery slack of the three corners
+#   hold_slack_ns = Y       worst hold or removal slack of the three corners
 # It exits non-zero, before those lines, when a tool, a result or a report is
 # missing or a step fails. Logs: build/flow/flow.log, build/flow/sta_*.log.
 set -euo pipefail
@@ -84,7 +85,7 @@ EOF
 libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 setup=""
 hold=""
-for corner in ss_100C_1v60 ff_n40C_1v95; do
+for corner in ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95; do
     log=$work/sta_$corner.log
     if ! DWA_LIB=$libs/sky130_fd_sc_hd__$corner.lib DWA_NETLIST=$results/6_final.v \
          DWA_SPEF=$results/6_final.spef DWA_SDC=$sdc DWA_REPORT=$work/sta_$corner.rpt \

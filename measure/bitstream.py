@@ -26,9 +26,11 @@ def arguments(description, extra=()):
     return parser.parse_args()
 
 
-def read_codes(options, name="dout.txt"):
+def read_codes(options, first=0, name="dout.txt"):
+    """DOUT in each cycle of the record from the cycle first on."""
     table = read_table(os.path.join(options.folder, name))
-    times = cycle_times(options.tstart, 1 / options.fclk, options.cycles, SAMPLE_PHASE)
+    period = 1 / options.fclk
+    times = cycle_times(options.tstart + first * period, period, options.cycles - first, SAMPLE_PHASE)
     return codes(table, BITS, times, options.supply)
 
 
@@ -40,6 +42,16 @@ def cpu_seconds(folder):
     except OSError:
         return None
     return float(found[-1]) if found else None
+
+
+def accepted_points(folder):
+    """ngspice's accepted time points (from rusage all) in the run's log, or None where it printed none."""
+    try:
+        with open(os.path.join(folder, "run.log")) as stream:
+            found = re.findall(r"Accepted timepoints = ([0-9]+)", stream.read())
+    except OSError:
+        return None
+    return int(found[-1]) if found else None
 
 
 def main(body):

@@ -37,7 +37,8 @@ def a1_of(caps):
 
 
 def loop_parameters(run, temp, seed, dynamics=True, noise=True):
-    """The model's parameters from this corner's block runs, and the figures of those runs.
+    """The model's parameters from this corner's block runs, the figures of those runs, and
+    int1's settled start at the corner's temperature for further transients.
 
     With dynamics, int1's sampled-charge table and slew come from its transient,
     each level balanced by the DAC so that only the sampling error moves the
@@ -48,10 +49,11 @@ def loop_parameters(run, temp, seed, dynamics=True, noise=True):
     caps = blocks.capacitors(run, blocks.unit_draw(run))
     ota = blocks.ota1(run)
     gain2 = blocks.ota2_gain(run)
-    table = params.ground_error(*int1_runs.vx_table(run))
+    table, state = int1_runs.vx_table(run)
+    table = params.ground_error(*table)
     figures = {"a1_netlist": a1_of(caps), "ota1_gain_db": ota["gain_db"]}
     if dynamics:
-        found = int1_runs.sampled_levels(run)
+        found = int1_runs.sampled_levels(run, state=state)
         inputs, sampled, offset = params.charge_table(found["levels"], found["steps"], a1_of(caps))
         charge = (inputs, sampled)
         slew = found["slew"] * 1e6
@@ -63,7 +65,7 @@ def loop_parameters(run, temp, seed, dynamics=True, noise=True):
         charge, slew, offset, thresholds = ([-1.0, 1.0], [-1.0, 1.0]), 0.0, 0.0, IDEAL_THRESHOLDS
     values = params.assemble(caps, ota, gain2, thresholds, table, charge, slew, temp, offset=offset,
                              noise=noise, seed=seed + 1)
-    return values, figures
+    return values, figures, state
 
 
 def build(run, values, folder=None):

@@ -8,6 +8,7 @@ import numpy as np
 
 from measure.bitstream import main, read_codes
 from measure.dc_bench import FULL_SCALE, SETTLE, mean_error_pct, reference_error_mv, tap_error_mv
+from measure.decisions import run_decisions
 from measure.waves import MeasureError, dac_volts, figure, read_table
 
 from . import common, params
@@ -35,10 +36,16 @@ def run():
         tail.append(f".param vicm = {float(os.environ['SIGNOFF_VICM'])}")
     simulate(run, "dcsteps", os.path.join(ROOT, "benches", "dcsteps.sp"), tail=tail, minutes=70)
     options = types.SimpleNamespace(folder=run["dir"], cycles=CYCLES, fclk=params.FCLK, tstart=20e-9, supply=supply)
-    transistors = dac_volts(read_codes(options))
+    codes = read_codes(options)
+    transistors = dac_volts(codes)
     error = round(mean_error_pct(transistors, level), 6)
     yield figure("mean_error_pct", abs(error))
     yield figure("signed_error_pct", error)
+
+    # each quantizer decision against int2's output at its strobe
+    wrong, judged = run_decisions(run["dir"], codes, options.tstart, 1 / params.FCLK, analog, SETTLE)
+    yield figure("wrong_decisions", wrong)
+    yield figure("decisions_judged", judged)
 
     # ladder taps at every strobe after the settling cycles
     taps = read_table(os.path.join(run["dir"], "taps.txt"))
@@ -50,7 +57,7 @@ def run():
 
     # The model runs without noise here, since the transistors are silent in
     # transient, and takes the same cycles from the same reset.
-    values, _ = common.loop_parameters(run, temp, seed, noise=False)
+    values, _, _ = common.loop_parameters(run, temp, seed, noise=False)
     program = common.build(run, values)
     codes, _ = params.simulate_model(program, run["dir"], "model_dc", CYCLES, dc=level, reset_cycles=1)
     model = dac_volts(codes)

@@ -34,13 +34,18 @@ SUPPLY_RAMP = 100e-9
 HOLD_AT     = HALF - 20e-9
 VX_AT       = PERIOD - 2e-9
 
-# Transient settings, checked against gear with a 1 ns step at reltol 1e-5 at
-# tt and ss_hot. Offsets, trim steps and level steps agree within 0.2 uV and
-# the slew rate within 0.3 %. At reltol 1e-3 the offset moves by 5 uV. KLU
-# and the trapezoidal rule take the CPU time from about 3.6 s a cycle with
-# the default solver and gear to 2.4 s at tt.
+# Transient settings, checked against gear with a 1 ns step at reltol 1e-5 on
+# the offset, supply and level schedules. At tt and ss_hot, offsets, trim steps
+# and level steps agree within 0.3 uV, the supply sensitivity within 0.7 % and
+# the slew rate within 0.2 %, as closely as at reltol 1e-4 with a fifth fewer
+# time points. At ss_cold, where the level steps reach 2 mV, they agree
+# within 10 uV (8 uV at reltol 1e-4). At reltol 3e-4 the offset moves by
+# 0.9 uV and at 1e-3 by 5 uV. A step limit of 40 or 100 ns saves no time,
+# since the points crowd at the clock edges. KLU and the trapezoidal rule take
+# the CPU time from about 3.6 s a cycle with the default solver and gear to
+# 2 s at tt.
 STEP    = 20e-9
-RELTOL  = 1e-4
+RELTOL  = 2e-4
 OPTIONS = "method=trap klu"
 
 TRIM_BITS = 5
@@ -311,17 +316,21 @@ def gain_section():
     return [cycle for level in GAIN_LEVELS for cycle in held_pair(level)]
 
 
-def supply_section():
+def supply_section(trail=True):
     """Pairs at each supply offset in turn, with a cycle left out before each change of AVDD and after the last pairs.
 
     AVDD ramps early in phase 1, before the read that ends the cycle before,
-    so that cycle's step sees the ramp and is not used.
+    so that cycle's step sees the ramp and is not used. Without trail the
+    section must end the run, where the last pairs' steps are read before
+    anything changes. The first cycle stays even after the settling pair, since
+    at ss_cold each step carries some of the ones before, and leaving it out
+    there moved the supply sensitivity by 9 %.
     """
     cycles = [{"sel": LOW}]
     for offset in (SUPPLY_OFFSET, -SUPPLY_OFFSET):
         cycles += [cycle for _ in range(SUPPLY_PAIRS) for cycle in pair(avdd=offset)]
         cycles.append({"sel": LOW, "avdd": offset})
-    return cycles
+    return cycles if trail else cycles[:-1]
 
 
 def level_section():
@@ -344,12 +353,14 @@ NULL_PATTERNS = {-0.8: [EMPTY, EMPTY],
 
 
 def null_section():
-    """Each level's rotation between a cycle that takes up the new input and one more cycle
-    at that level while the next input is set."""
+    """Each level's rotation after a cycle that takes up the new input, and one more cycle
+    at each level but the last while the next input is set. What follows the section must
+    keep the last level's input for a cycle, as the slew cycle does."""
     cycles = []
     for level in NULL_LEVELS:
         patterns = NULL_PATTERNS[level]
-        cycles += [{"vin": level, "sel": pattern} for pattern in patterns[-1:] + patterns + patterns[:1]]
+        trail = patterns[:1] if level != NULL_LEVELS[-1] else []
+        cycles += [{"vin": level, "sel": pattern} for pattern in patterns[-1:] + patterns + trail]
     return cycles
 
 
@@ -493,14 +504,15 @@ def monotonic(vo, vx):
 
 
 def vx_table(run, temp=None, name="model_int1_dc"):
-    """Differential output and differential summing-node voltage of int1 held in phase 2, swept over +-0.6 V.
+    """Differential output and differential summing-node voltage of int1 held in phase 2, swept over +-0.6 V,
+    and the settled start of the transients at the same temperature.
 
     The summing-node difference is ota1's virtual-ground error with its offset,
     and falls as the output rises (OUTP - OUTN = -A (SUMP - SUMN)). A curve
     that does not fall at every point fails.
     """
-    vo, vx, _ = sweep(run, temp, name)
-    return monotonic(vo, vx)
+    vo, vx, state = sweep(run, temp, name)
+    return monotonic(vo, vx), state
 
 
 def start_state(run, temp=None, name="model_int1_state"):
@@ -561,7 +573,7 @@ def sampled_levels(run, temp=None, name="model_int1_levels", state=None):
 
 def supply_sensitivity(run, temp=None, a1=None, name="model_int1_supply", state=None):
     """Input-referred offset change per volt of AVDD (V/V, signed) and the offsets (V) at +20 and -20 mV."""
-    sections = [("settle", pair()), ("supply", supply_section())]
+    sections = [("settle", pair()), ("supply", supply_section(trail=False))]
     if a1 is None:
         sections[1:1] = [("gain", gain_section()), ("offset", pair())]
     parts, result = run_sections(run, sections, temp, name, state)

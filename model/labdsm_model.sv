@@ -121,6 +121,7 @@ module labdsm_model (
     endfunction
 
     real cs1;
+    real zero_error;           // ota1's virtual-ground error at zero output
 
     initial begin
         #0;
@@ -132,21 +133,31 @@ module labdsm_model (
         sigma_thermal  = referral * thermal_density * $sqrt(PI / 2.0 * crossover);
         sigma_second   = $sqrt(4.0 * BOLTZMANN * kelvin / (c2[0] * UNITS));
         flicker_setup();
+        zero_error = ground_error_raw(0.0);
     end
 
     // --------------------------------------------------------------------------
     // Tables
     // --------------------------------------------------------------------------
     // Both tables are straight lines between points, extended at the ends.
+    // The segment is found by bisection, since this runs several times a cycle.
     function automatic real ground_error_raw(real out);
-        int k;
-        for (k = 1; k < error_points - 1 && out > error_out[k]; k++);
+        int k, high, middle;
+        k    = 1;
+        high = error_points - 1;
+        while (k < high) begin
+            middle = (k + high) / 2;
+            if (out > error_out[middle])
+                k = middle + 1;
+            else
+                high = middle;
+        end
         return error_in[k - 1] + (error_in[k] - error_in[k - 1]) * (out - error_out[k - 1]) / (error_out[k] - error_out[k - 1]);
     endfunction
 
     // virtual-ground error of ota1 against its differential output, its offset taken out
     function automatic real ground_error(real out);
-        return ground_error_raw(out) - ground_error_raw(0.0);
+        return ground_error_raw(out) - zero_error;
     endfunction
 
     // sampled input, in volts of an ideal Cs1
@@ -209,7 +220,7 @@ module labdsm_model (
 
     // integration in phase 2, once sel has settled
     always @(negedge clk) begin
-        real charge, target, previous, trimmed;
+        real charge, target, previous, trimmed, held_error;
         #5;
 
         trimmed = 0.0;
@@ -225,11 +236,11 @@ module labdsm_model (
 
         // Ci1 (v1 - v1') = Q + (Ci1 + Cp + Cs1 + Ctrim) e(v1) - (Ci1 + Cp) e(v1'),
         // solved by iteration since e is small
-        previous = v1;
-        target   = previous + charge / ci1;
+        previous   = v1;
+        held_error = (ci1 + cp1) * ground_error(previous);
+        target     = previous + charge / ci1;
         for (int pass = 0; pass < 4; pass++)
-            target = previous + (charge + (ci1 + cp1 + cs1 + ctrim) * ground_error(target)
-                                 - (ci1 + cp1) * ground_error(previous)) / ci1;
+            target = previous + (charge + (ci1 + cp1 + cs1 + ctrim) * ground_error(target) - held_error) / ci1;
         v1 = previous + settled(target - previous);
 
         // int2 with a finite-gain leak, the thermometer code on dac2

@@ -3,6 +3,7 @@
 # ==============================================================================
 import os
 import re
+import resource
 import subprocess
 
 from measure.waves import MeasureError
@@ -15,6 +16,12 @@ FAILURE = re.compile(r"^\s*(error\b(?!\s*=)|fatal\b)|simulation\(s\) aborted|Tim
                      r"Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit",
                      re.IGNORECASE)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)", re.MULTILINE)
+
+
+def cpu_seconds():
+    """User and system time of the finished child processes, in seconds."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
 
 def context():
@@ -68,12 +75,13 @@ def simulate(run, name, body, params=None, temp=None, lines=(), tail=(), minutes
     """Run one deck and return the figures that it printed; a failed run or an ngspice error fails."""
     path = write_deck(run, name, body, params, temp, lines, tail)
     log = os.path.join(run["dir"], f"{name}.log")
+    before = cpu_seconds()
     try:
         done = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=run["dir"], timeout=60 * minutes)
     except subprocess.TimeoutExpired:
         raise MeasureError(f"{name} ran out of its {minutes} minutes") from None
     with open(log, "w") as stream:
-        stream.write(done.stdout + done.stderr)
+        stream.write(done.stdout + done.stderr + f"\nblock run CPU time {cpu_seconds() - before:.2f} s\n")
     errors = [line for line in (done.stdout + done.stderr).split("\n") if FAILURE.search(line)]
     if done.returncode != 0 or errors:
         raise MeasureError(f"{name} failed ({errors[0].strip() if errors else 'exit ' + str(done.returncode)}); see {log}")

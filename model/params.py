@@ -10,7 +10,7 @@ import numpy as np
 
 from measure.waves import MeasureError
 
-from .ngspice import ROOT
+from .ngspice import ROOT, cpu_seconds
 
 FCLK = 1.28e6
 VREF = 0.8
@@ -101,9 +101,10 @@ def simulate_model(program, folder, name, cycles, **stimulus):
     """DOUT of one model run, one code a cycle, and the DWA checker's failures in it."""
     path = os.path.join(folder, f"{name}.txt")
     arguments = [f"+out={path}", f"+cycles={cycles}"] + [f"+{key}={value}" for key, value in stimulus.items()]
+    before = cpu_seconds()
     done = subprocess.run(["vvp", "-n", program] + arguments, capture_output=True, text=True)
     with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(done.stdout + done.stderr)
+        stream.write(done.stdout + done.stderr + f"\nmodel run CPU time {cpu_seconds() - before:.2f} s\n")
     if done.returncode != 0 or "error" in done.stdout.lower():
         raise MeasureError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-300:]}")
     found = re.findall(r"^dwa_failures = ([0-9]+)$", done.stdout, re.MULTILINE)

@@ -13,7 +13,7 @@ AMPLITUDE = 0.4
 
 def run():
     run, temp, seed = common.corner()
-    values, figures = common.loop_parameters(run, temp, seed)
+    values, figures, _ = common.loop_parameters(run, temp, seed)
     program = common.build(run, values)
     for name, value in figures.items():
         yield figure(name, round(value, 6))

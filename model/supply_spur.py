@@ -15,12 +15,12 @@ RIPPLE = 0.02
 
 def run():
     run, temp, seed = common.corner()
-    values, figures = common.loop_parameters(run, temp, seed, dynamics=False)
+    values, figures, state = common.loop_parameters(run, temp, seed, dynamics=False)
     for name, value in figures.items():
         yield figure(name, round(value, 6))
 
     # int1 and the clock generator on AVDD 20 mV above and below the corner's
-    found = int1_runs.supply_sensitivity(run, a1=figures["a1_netlist"])
+    found = int1_runs.supply_sensitivity(run, a1=figures["a1_netlist"], state=state)
     values.update(supply=found["sensitivity"], offset=(found["offset_high"] + found["offset_low"]) / 2)
     program = common.build(run, values)
     yield figure("supply_sensitivity_uv_per_v", round(found["sensitivity"] * 1e6, 3))

@@ -53,14 +53,15 @@ def run():
     run, temp, seed = common.corner()
     if abs(temp - TRIM_TEMP) > 0.01:
         raise MeasureError(f"the trim bench runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
-    base, figures = common.loop_parameters(run, temp, seed, dynamics=False)
+    base, figures, state = common.loop_parameters(run, temp, seed, dynamics=False)
     for name, value in figures.items():
         yield figure(name, round(value, 6))
 
     # offset and trim steps of int1 at each temperature
     programs = {}
     for degrees in TEMPERATURES:
-        found = int1_runs.offset_and_trim(run, degrees, a1=figures["a1_netlist"], name=f"model_int1_offset_{label(degrees)}")
+        found = int1_runs.offset_and_trim(run, degrees, a1=figures["a1_netlist"], name=f"model_int1_offset_{label(degrees)}",
+                                          state=state if degrees == TRIM_TEMP else None)
         steps = [found["trim"][weight] for weight in WEIGHTS]
         values = dict(base, offset=found["offset"], trim_step=steps, kelvin=degrees + 273.15)
         folder = os.path.join(run["dir"], f"model_{label(degrees)}")
@@ -69,10 +70,15 @@ def run():
         yield figure(f"int1_offset_{label(degrees)}_uv", round(found["offset"] * 1e6, 2))
         yield figure(f"int1_sign_step_{label(degrees)}_uv", round(found["trim"][-16] * 1e6, 2))
 
+    # each code's mean once, since the search and the readings share codes
+    means = {}
+
     def mean_at(degrees, code):
-        program, folder = programs[degrees]
-        codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, trim=code)
-        return spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
+        if (degrees, code) not in means:
+            program, folder = programs[degrees]
+            codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, trim=code)
+            means[degrees, code] = spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
+        return means[degrees, code]
 
     # search at 27 C, then the same code at every temperature
     code, _ = search(lambda trial: mean_at(TRIM_TEMP, trial))

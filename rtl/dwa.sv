@@ -30,10 +30,12 @@ module dwa (
 
     // Registers on the falling edge of P1
     always_ff @(negedge clk or negedge rst_n) begin
+        // Reset holds the mid code, so dac1 feeds back zero. The pointer
+        // starts at unit 4, as if that code had just been used from unit 0.
         if (!rst_n) begin
-            pointer <= 3'd0;
-            sel     <= 8'd0;
-            dout    <= 4'd0;
+            pointer <= 3'd4;
+            sel     <= 8'b0000_1111;
+            dout    <= 4'd4;
         end else begin
             sel  <= rotated;
             dout <= count;

@@ -33,8 +33,11 @@ module dwa_random_tb;
             stimulus[n] = 9'bx;
         $readmemh(path, stimulus, 0, cycles - 1);
 
+        // Outputs in reset and right after its release, ahead of any edge
         #10 rst_n = 1'b0;
-        #10 rst_n = 1'b1;
+        #5  $display("reset sel %02h dout %01h", sel, dout);
+        #5  rst_n = 1'b1;
+        #1  $display("release sel %02h dout %01h", sel, dout);
 
         // Inputs change while clk is high, as the latches do after the strobe
         for (int n = 0; n < cycles; n++) begin

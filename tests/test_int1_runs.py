@@ -223,6 +223,33 @@ def test_supply_sensitivity_alone_measures_its_own_a1():
     assert figures["sensitivity"] == pytest.approx(2e-3, rel=1e-6)
 
 
+def test_supply_pairs_that_end_the_run_need_no_cycle_after_them():
+    sections = [("settle", runs.pair()), ("supply", runs.supply_section(trail=False))]
+    assert len(sections[1][1]) == len(runs.supply_section()) - 1
+    figures = runs.supply_figures(parts_of(sections)["supply"], 0.4995)
+    assert figures["sensitivity"] == pytest.approx(2e-3, rel=1e-6)
+    assert figures["offset_low"] == pytest.approx(-460e-6 - 2e-3 * 0.02, abs=1e-10)
+    # followed by another input, the last pair's step takes in the change
+    sections.append(("next", [{"vin": 0.4}]))
+    with pytest.raises(MeasureError):
+        runs.supply_figures(parts_of(sections)["supply"], 0.4995)
+
+
+def test_the_null_section_must_be_followed_at_its_last_level():
+    section = runs.null_section()
+    assert section[-1]["vin"] == runs.NULL_LEVELS[-1]
+    last = runs.null_cycles()[-1][-1]
+    assert last == len(section) - 1
+    steps = np.zeros(len(section) + 1)
+    kept = runs.split([("null", section), ("slew", runs.slew_section())],
+                      {"vo": held(steps), "vx": np.zeros(steps.size), "slope": np.zeros(steps.size)})
+    assert runs.null_figures(kept["null"], kept["slew"])["steps"] == pytest.approx([0.0] * len(runs.NULL_LEVELS))
+    moved = runs.split([("null", section), ("next", [{"vin": 0.0}])],
+                       {"vo": held(steps), "vx": np.zeros(steps.size), "slope": np.zeros(steps.size)})
+    with pytest.raises(MeasureError):
+        runs.null_figures(moved["null"], moved["next"])
+
+
 def test_a_run_whose_length_differs_from_the_schedule_fails():
     result = integrator([cycle for _, section in runs.SHARED for cycle in section])
     result["vo"] = result["vo"][:-1]

@@ -17,8 +17,9 @@ export DWA_SDC = $(SDC_FILE)
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-# The stock flow repairs timing at every corner listed here. Slow and fast are
-# the Liberty files that the STA after the flow reads, one at a time.
+# The stock flow repairs timing at every corner listed here. The STA after the
+# flow reads these two Liberty files and ss_n40C_1v60, one at a time. The cold
+# corner is only timed there, since it meets both slacks without repair.
 DWA_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export CORNERS        = slow fast
