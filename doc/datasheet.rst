@@ -60,7 +60,7 @@ VREFN       in      0.5 V reference, bottom of the ladder and DAC level
 VCM         in      0.9 V common-mode reference
 IBIAS       in      10 uA bias current
 CLK         in      1.28 MHz clock; CLK high is phase 1
-RST_N       in      low resets the DWA pointer and DOUT
+RST_N       in      low holds the mid code, SEL 00001111 and DOUT 4
 DWA_EN      in      1 rotates the DAC unit selection, 0 holds the pointer
 TRIM[4:0]   in      offset trim code, two's complement, -16 to +15
 DOUT[3:0]   out     number of first-DAC units driven to VREFP, 0 to 8
@@ -89,17 +89,20 @@ DWA_EN change to its effect           2 falling edges of phase 1
 
 RST_N asserts at once and is released through a two-register synchroniser on
 the falling edge of phase 1, and DWA_EN passes a synchroniser of the same
-depth, so both may change at any time. DOUT counts the units that the code of
+depth, so both may change at any time. While RST_N is low and over its
+release, the DWA logic holds the mid code, four units to VREFP and four to
+VREFN, so the first DAC feeds back zero, and the first code after it starts
+at unit 4. DOUT counts the units that the code of
 the last strobe drives to VREFP, so its mean over many cycles is 4 + 5 Vin
 for a DC input Vin in volts.
 
 5. Performance
 --------------
 
-Every figure below was made by the CI run of 2026-12-23 on commit 57ad393,
+Every figure below was made by the CI run of 2026-12-24 on commit e14e9b3,
 which ran `signoff run` whole on signoff/labdsm.toml and signoff/int1.toml on
-a clean clone. The final tree changes only which runs judge the ladder-tap
-row and the pending list, and its own CI run is reported in the README. Each
+a clean clone. The final tree changes only the documents, the plots and one
+test of the measurement code that reads ngspice's run log. Each
 row gives the worst value over the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
 105 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and over the
 fixed-seed mismatch samples where the row has them. The source column tells
@@ -116,14 +119,14 @@ Blackman-Harris window.
 figure                                      limit         worst       where              margin     source
 ==========================================  ============  ==========  =================  =========  =====================
 SNDR, -6 dBFS at 1.5 kHz, with DWA          >= 80 dB      51.4 dB     ss_cold            -28.6 dB   model
-SNDR at tt, ss_hot, ff_cold                 >= 80 dB      84.6 dB     ss_hot             +4.6 dB    model
+SNDR at tt, ss_hot, ff_cold                 >= 80 dB      84.5 dB     ss_hot             +4.5 dB    model
 supply spur, 20 mV at 1 kHz on AVDD         <= -70 dBFS   -62.8 dBFS  ss_cold sample 3   -7.2 dB    model
-supply spur at tt, ss_hot, ff_cold          <= -70 dBFS   -99.4 dBFS  ff_cold sample 3   +29.4 dB   model
+supply spur at tt, ss_hot, ff_cold          <= -70 dBFS   -99.8 dBFS  ff_cold            +29.8 dB   model
 offset after the 27 C trim, -40 to 105 C    <= 1 mV       0.39 mV     tt sample 7        +0.61 mV   model
-model against transistors, DC mean          <= 1 % FS     0.75 %      ss_cold, +0.44 V   +0.25 %    model, int1 extracted
-DC transfer error over 100 cycles           <= 1 % FS     0.75 %      ss_cold, +0.44 V   +0.25 %    int1 extracted
-sine SINAD, -6 dBFS at 6.4 kHz, 400 cycles  >= 60 dB      82.5 dB     tt                 +22.5 dB   int1 extracted
-start-up after the supply ramp              <= 50 cycles  11 cycles   ss_cold            39 cycles  int1 extracted
+model against transistors, DC mean          <= 1 % FS     0.25 %      tt, -0.48 V        +0.75 %    model, int1 extracted
+DC transfer error over 100 cycles           <= 1 % FS     0.25 %      tt, +0.04 V        +0.75 %    int1 extracted
+sine SINAD, -6 dBFS at 6.4 kHz, 400 cycles  >= 60 dB      79.4 dB     tt                 +19.4 dB   int1 extracted
+start-up after the supply ramp              <= 50 cycles  12 cycles   ss_cold            38 cycles  int1 extracted
 total power                                 <= 1300 uW    599 uW      tt                 701 uW     int1 extracted
 ota1 DC gain with its integrator load       >= 60 dB      67.9 dB     ss_cold            +7.9 dB    ota1 extracted
 ota1 phase margin                           >= 60 deg     81.1 deg    tt                 +21.1 deg  ota1 extracted
@@ -133,8 +136,8 @@ quantizer threshold error, 20 samples       <= 0.25 LSB   0.095 LSB   ff_cold sa
 DWA bench failures                          0             0           logic                         Icarus
 unknown outputs after reset                 0             0           logic                         Icarus
 route violations of the DWA logic           0             0           flow                          OpenROAD
-setup slack, slow and fast, 5 % derate      >= 0 ns       2.92 ns     ss_100C_1v60       2.92 ns    OpenROAD
-hold slack, slow and fast, 5 % derate       >= 0 ns       0.21 ns     ff_n40C_1v95       0.21 ns    OpenROAD
+setup slack, three corners, 5 % derate      >= 0 ns       2.21 ns     ss_n40C_1v60       2.21 ns    OpenROAD
+hold slack, three corners, 5 % derate       >= 0 ns       0.21 ns     ff_n40C_1v95       0.21 ns    OpenROAD
 ==========================================  ============  ==========  =================  =========  =====================
 
 The project's own rows are given in the next table, in the same way.
@@ -144,14 +147,17 @@ figure                                 limit         worst            where     
 =====================================  ============  ===============  ================  =========  ==============
 int1 settling error, 0.8 V steps       <= 49 uV      23.9 mV          ss_cold           missed     int1 extracted
 int1 settling at tt, ss_hot, ff_cold   <= 49 uV      0.33 uV          ss_hot            48.7 uV    int1 extracted
-ladder taps at the strobe              <= 1 mV       1.85 mV          ff_cold           missed     int1 extracted
-int1 CM recovery after a 100 mV step   <= 20 cycles  14 cycles        ss_cold           6 cycles   int1 extracted
-int2 CM recovery after a 100 mV step   <= 20 cycles  9 cycles         tt                11 cycles  int1 extracted
+ladder taps at the strobe              <= 1 mV       1.90 mV          ff_cold           missed     int1 extracted
+int1 CM recovery after a 100 mV step   <= 20 cycles  16 cycles        ss_cold           4 cycles   int1 extracted
+int2 CM recovery after a 100 mV step   <= 20 cycles  9 cycles         ss_hot            11 cycles  int1 extracted
 dac1 unit spread from the extraction   <= 0.05 %     0.0063 %         ff_cold           0.044 %    int1 extracted
 ota2 output resistance at the strobe   <= 3.2 kOhm   3.11 kOhm        ss_hot            0.09 kOhm  schematic
 ota2 output capacitance at the strobe  <= 0.8 pF     0.78 pF          ss_hot            0.02 pF    schematic
 comparator changes between strobes     0             0                every corner                 schematic
 codes that differ from reltol 1e-4     0             0                every corner                 schematic
+loop decisions against int2's output   0             0                every corner                 int1 extracted
+DWA reset to the mid code              0 errors      0                logic                        Icarus
+trim bit weights against 0.6 mV        <= 2 %        0.29 %           tt                1.71 %     model
 bias diode current error               <= 2 %        1.25 %           ff_cold           0.75 %     schematic
 clock non-overlap                      8 to 20 ns    8.38 ns          ff_cold           0.38 ns    schematic
 delayed copy lag                       3 to 8 ns     3.34 to 7.36 ns  ff_cold, ss_cold  0.34 ns    schematic
@@ -165,25 +171,27 @@ against the fixed-seed draw of the dac1 unit mismatch.
 =======  =============  =======  ================  =======
 corner   SNDR with DWA  SFDR     SNDR without DWA  SFDR
 =======  =============  =======  ================  =======
-tt       85.1 dB        96.3 dB  81.9 dB           85.2 dB
-ss_hot   84.6 dB        96.1 dB  81.7 dB           85.2 dB
-ss_cold  51.4 dB        51.6 dB  51.2 dB           51.4 dB
-ff_cold  85.2 dB        95.7 dB  82.0 dB           85.0 dB
+tt       85.4 dB        96.1 dB  79.4 dB           81.0 dB
+ss_hot   84.5 dB        96.4 dB  79.2 dB           80.8 dB
+ss_cold  51.4 dB        51.6 dB  51.7 dB           51.9 dB
+ff_cold  86.2 dB        98.0 dB  79.5 dB           80.8 dB
 =======  =============  =======  ================  =======
 
-The 86 dB stretch figure is not reached. Total power splits into 582 uW from
-AVDD (with the 10 uA of IBIAS), 2.2 uW from DVDD and 15 uW net from the
-references. The flow's power report gives 6.4 uW for the DWA logic at its
-corner. The DWA logic is 201 standard cells of sky130_fd_sc_hd in 1530 um2.
+The 86 dB stretch figure is reached at ff_cold alone. Total power splits into
+582 uW from AVDD (with the 10 uA of IBIAS), 1.8 uW from DVDD and 15 uW net
+from the references. The flow's power report gives 5.5 uW for the DWA logic
+at its slow corner and 6.5 uW at its fast one. The routed DWA logic holds 140
+standard cells of sky130_fd_sc_hd in 1558 um2 of design area.
 
 6. Offset trim
 --------------
 
 The trim is a signed capacitor injector on the first integrator's summing
 nodes. TRIM[4:0] is two's complement, and a higher code raises the output
-mean by 0.60 mV a step at the input (the bits gave 0.602, 1.205, 2.406,
-4.806 and -9.610 mV at tt in a development run of model/int1_runs.py). It corrects untrimmed offsets from -9.0 to
-+9.6 mV. The procedure is run once, at 27 C:
+mean by 0.60 mV a step at the input. In the trim_steps bench of the CI run
+the model's bits gave 0.602, 1.203, 2.403, 4.801 and -9.600 mV at tt, and the
+end codes correct untrimmed offsets from -9.01 to +9.60 mV. The procedure is
+run once, at 27 C:
 
 1. The input is shorted to VCM.
 2. For each trial code, at least 4,096 cycles of DOUT are passed through a
@@ -254,19 +262,24 @@ The items below are not met and stand in signoff/pending, which CI prints.
   so int1 misses its settling row (23.9 mV), and the model, which takes int1's
   sampling from block runs at that corner, gives 51.4 dB of SNDR and a
   -62.8 dBFS supply spur there (doc/failures/dac1-switches-ss-cold.rst). The
-  switches are to be widened. The whole-modulator DC rows still pass at
+  switches are to be mended. The whole-modulator DC rows still pass at
   ss_cold, because the loop's steps are small.
 - The ladder taps are 1.1 to 1.9 mV from their divider values at the strobe,
   against 1 mV, because the trim's return switches kick the middle of the
   ladder just before it. The kick is common to the two taps of each
   comparator, whose difference stays within 1.1 mV (0.011 LSB).
-- A review of the DWA top and the model found that the DWA logic feeds back
-  -FS for the three cycles of its reset release, that the model clips
-  neither integrator, and that its five-point sampled-charge table hides a
+- A review of the DWA top and the model found that the model clips neither
+  integrator and that its five-point sampled-charge table hides a
   third-order sampling term from the SNDR run (doc/design_review.rst,
-  section 5). These are not changed yet.
-- The whole-modulator transient costs 6.7 CPU s a cycle against a 3 s budget,
-  and CI takes longer than its 30-minute aim.
+  section 5). The review of the first complete build (section 6) found that
+  the model cannot see the bottom plates' memory of the previous code, that
+  int2's settling is not simulated, that the trim is judged at tt alone, and
+  that DWA is judged against the smaller of the kit's two MIM mismatch
+  figures. These are not changed yet.
+- The whole-modulator transient costs 3.72 CPU s a cycle against a 3 s
+  budget, and CI took 2,994 s on 8 cores and 356 core-minutes against 30
+  minutes and 200 core-minutes. The StrongARM's reset drives the
+  preamplifier outputs 1.1 V above AVDD at ff_cold.
 - Smaller items: the source junction areas of even-finger devices, the skew of
   the clock generator's complements, and the MIM overlap capacitance that
   Magic adds on top of the MIM devices.

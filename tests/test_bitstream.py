@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.bitstream import cpu_seconds
+from measure.bitstream import accepted_points, cpu_seconds
 from measure.dc_bench import mean_error_pct
 from measure.startup_bench import settle_cycles
 from measure.waves import MeasureError, codes, cycle_times, dac_volts, read_table, sample
@@ -81,6 +81,14 @@ def test_the_analysis_time_is_read_from_the_log(tmp_path):
     assert cpu_seconds(tmp_path) == 12.5
     (tmp_path / "run.log").write_text("no figures\n")
     assert cpu_seconds(tmp_path) is None
+
+
+def test_the_last_count_of_accepted_points_is_read_from_the_log(tmp_path):
+    assert accepted_points(tmp_path) is None
+    (tmp_path / "run.log").write_text("Accepted timepoints = 120\nRejected timepoints = 7\nAccepted timepoints = 8433\n")
+    assert accepted_points(tmp_path) == 8433
+    (tmp_path / "run.log").write_text("Accepted timepoints = many\n")
+    assert accepted_points(tmp_path) is None
 
 
 # ------------------------------------------------------------------------------

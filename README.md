@@ -51,7 +51,7 @@ extracted int1 and the other cells at each corner and mismatch sample. The datas
 ## 2. Results
 
 The table follows the datasheet (doc/datasheet.rst, section 5), where every row, its margin and the project's own
-rows are listed. Each figure comes from the CI run of 2026-12-23 on commit 57ad393, which ran `signoff run` whole on
+rows are listed. Each figure comes from the CI run of 2026-12-24 on commit e14e9b3, which ran `signoff run` whole on
 signoff/int1.toml and signoff/labdsm.toml on a clean clone. "int1 extracted" means the whole modulator with int1 from
 its Magic extraction, and "model" the real-number model parameterised from block runs of that extraction at the same
 corner and sample. The worst value is over tt, ss_hot, ss_cold and ff_cold and over the mismatch samples of the row.
@@ -59,51 +59,77 @@ corner and sample. The worst value is over tt, ss_hot, ss_cold and ff_cold and o
 | figure                                   | limit        | worst       | at                | source          |
 |------------------------------------------|--------------|-------------|-------------------|-----------------|
 | SNDR, -6 dBFS at 1.5 kHz, with DWA       | >= 80 dB     | 51.4 dB     | ss_cold           | model           |
-| SNDR at tt, ss_hot and ff_cold           | >= 80 dB     | 84.6 dB     | ss_hot            | model           |
+| SNDR at tt, ss_hot and ff_cold           | >= 80 dB     | 84.5 dB     | ss_hot            | model           |
 | supply spur, 20 mV at 1 kHz on AVDD      | <= -70 dBFS  | -62.8 dBFS  | ss_cold sample 3  | model           |
-| supply spur at tt, ss_hot and ff_cold    | <= -70 dBFS  | -99.4 dBFS  | ff_cold sample 3  | model           |
+| supply spur at tt, ss_hot and ff_cold    | <= -70 dBFS  | -99.8 dBFS  | ff_cold           | model           |
 | offset after the 27 C trim               | <= 1 mV      | 0.39 mV     | tt sample 7       | model           |
-| model against transistors, DC mean       | <= 1 % FS    | 0.75 %      | ss_cold, +0.44 V  | model, int1 extracted |
-| DC transfer error over 100 cycles        | <= 1 % FS    | 0.75 %      | ss_cold, +0.44 V  | int1 extracted  |
-| sine SINAD, -6 dBFS at 6.4 kHz           | >= 60 dB     | 82.5 dB     | tt                | int1 extracted  |
-| start-up after the supply ramp           | <= 50 cycles | 11 cycles   | ss_cold           | int1 extracted  |
+| model against transistors, DC mean       | <= 1 % FS    | 0.25 %      | tt, -0.48 V       | model, int1 extracted |
+| DC transfer error over 100 cycles        | <= 1 % FS    | 0.25 %      | tt, +0.04 V       | int1 extracted  |
+| sine SINAD, -6 dBFS at 6.4 kHz           | >= 60 dB     | 79.4 dB     | tt                | int1 extracted  |
+| start-up after the supply ramp           | <= 50 cycles | 12 cycles   | ss_cold           | int1 extracted  |
 | total power                              | <= 1300 uW   | 599 uW      | tt                | int1 extracted  |
 | ota1 DC gain with its integrator load    | >= 60 dB     | 67.9 dB     | ss_cold           | ota1 extracted  |
 | ota1 phase margin                        | >= 60 deg    | 81.1 deg    | tt                | ota1 extracted  |
 | ota1 PSRR at DC, 20 samples              | >= 50 dB     | 69.2 dB     | ss_cold sample 17 | ota1 extracted  |
 | ota2 phase margin                        | >= 60 deg    | 83.7 deg    | tt                | schematic       |
 | quantizer threshold error, 20 samples    | <= 0.25 LSB  | 0.095 LSB   | ff_cold sample 3  | schematic       |
-| DWA bench, reset test, route violations  | 0            | 0           |                   | Icarus, OpenROAD |
-| DWA setup and hold slack, 5 % derate     | >= 0 ns      | 2.92, 0.21 ns | slow, fast      | OpenROAD        |
+| DWA bench, reset tests, route violations | 0            | 0           |                   | Icarus, OpenROAD |
+| DWA setup and hold slack, 5 % derate     | >= 0 ns      | 2.21, 0.21 ns | ss_n40C_1v60, ff_n40C_1v95 | OpenROAD |
+| loop decisions against int2's output     | 0 codes      | 0           | every corner      | int1 extracted  |
 | int1 settling error, 0.8 V steps         | <= 49 uV     | 23.9 mV     | ss_cold           | int1 extracted  |
-| ladder taps at the strobe                | <= 1 mV      | 1.85 mV     | ff_cold           | int1 extracted  |
+| ladder taps at the strobe                | <= 1 mV      | 1.90 mV     | ff_cold, +0.04 V  | int1 extracted  |
 
-The model's SNDR is 84.6 to 85.2 dB at tt, ss_hot and ff_cold with DWA, and 81.7 to 82.0 dB with DWA held off, which
-leaves the dac1 mismatch harmonics in the band. The 86 dB stretch is not reached. Four planted faults are caught:
-ota1's Miller capacitors ahead of their nulling resistors (ota1_stability), a dac1 bottom plate on the wrong switch net
-(LVS of dac1), the negative-weight trim unit on the positive tap (offset_after_trim) and a pointer that advances by one
-less than the code (dwa_bench).
+The model's SNDR is 84.5 to 86.2 dB at tt, ss_hot and ff_cold with DWA, and 79.2 to 79.5 dB with DWA held off, which
+leaves the dac1 mismatch harmonics in the band. The 86 dB stretch is reached at ff_cold alone. Four planted faults are
+caught: ota1's Miller capacitors ahead of their nulling resistors (ota1_stability), a dac1 bottom plate on the wrong
+switch net (LVS of dac1), the negative-weight trim unit on the positive tap (trim_bit_weights, 200 % against 2 %) and a
+pointer that advances by one less than the code (dwa_bench).
 
-At ss_cold the dac1 and trim transmission gates are nearly off at mid-rail, so int1 misses its settling row there, and
-the model, which takes int1's sampling from block runs at that corner, misses the SNDR and supply-spur rows there. The
-ladder taps are 1.1 to 1.9 mV from their divider values at the strobe, against 1 mV, with the kick common to each
-comparator's pair of taps. These rows stand in signoff/pending with their causes (doc/failures/dac1-switches-ss-cold.rst),
-and both configurations end in SIGNOFF OPEN. A review of the DWA top and the model (doc/design_review.rst, section 5)
-found that reset feeds back -FS for three cycles, that the model clips neither integrator and that its five-point
-sampled-charge table hides a third-order term; these stand in signoff/pending too.
+The DWA logic resets to the mid code (SEL 00001111, DOUT 4), so dac1 feeds back zero until the first code, and the
+start-up figure counts until both integrators' differential outputs stay inside +-1.0 V, both common modes within
+20 mV of VCM, and a 31-cycle triangular mean of DOUT within 1 % of full scale of the input. At ss_cold the dac1 and
+trim transmission gates are nearly off at mid-rail, so int1 misses its settling row there, and the model, which takes
+int1's sampling from block runs at that corner, misses the SNDR and supply-spur rows there. The ladder taps are 1.1 to
+1.9 mV from their divider values at the strobe, against 1 mV, with the kick common to each comparator's pair of taps.
+These rows stand in signoff/pending with their causes (doc/failures/dac1-switches-ss-cold.rst), and both
+configurations end in SIGNOFF OPEN. The review of the first complete build (doc/design_review.rst, section 6) and the
+review of the DWA top and the model (section 5) list what else is open.
 
 ## 3. Simulation cost
 
-The tt sine run of the CI run above simulated 1,111 kit devices at 6.7 CPU seconds a clock cycle, from ngspice's
-rusage, against the plan's budget of 3 s. At the default reltol the comparator and clock generator nodes hold less
-charge than ngspice's chgtol, so their jumps pass the truncation check. The decks keep the default reltol and hold the
-time step at 0.5 ns around each clock edge (benches/labdsm_steps.inc), which the quantizer_repeat bench checks against
-a run at reltol 1e-4 at every corner. The d_cosim bridges would also lower trtol to 1 for the whole circuit, and the
-decks keep it at 7 (xtrtol). The model benches add int1 transients of 2.2 to 2.6 CPU s a cycle (20 to 34 cycles a run)
-and a model run of 2^16 cycles in Icarus takes about 10 s. The rows of signoff/labdsm.toml took 3,306 s on this
-machine's 8 cores in the CI run above. The CI run of the final tree (commit a5a68d0) took 4,180 s, of which 960 s
-went to the three planted faults of signoff/labdsm.toml, against an aim of 30 minutes. Both misses stand in
-signoff/pending.
+The tt sine run of the CI run above simulated 1,111 kit devices at 3.72 CPU seconds and 211 accepted time points a
+clock cycle (1,237 Newton iterations), from ngspice's rusage, against the plan's budget of 3 s. The CI run of 57ad393
+gave 6.7 s, and a profile of the deck of 205a868 gave 588 points. CI took 2,994 s wall on this machine's 8 cores and 356 core-minutes, against
+30 minutes and 200 core-minutes. Of that, the whole-modulator transistor decks took about 200 core-minutes: dcsteps
+109 (12 runs), startup 53, sine 25 and cmfb_step 11. The ff_cold runs cost about twice the iterations of tt. Both
+misses stand in signoff/pending (whole_modulator_cost, ci_time).
+
+At the default reltol a StrongARM can go from reset to a full decision inside one time step and land on the wrong side,
+because ngspice's truncation check scales its tolerance with the node current and so passes the jump. The decks used
+to hold the step at 0.5 ns with a comb of breakpoints over 48 ns of every cycle, and ngspice cuts the first step after
+each breakpoint to a tenth of the gap, so the comb gave 470 of the 588 points. They now run with KLU and a pacing
+oscillator (an XSPICE triangle source, whose temporary breakpoints do not cut the step), which holds the step at 0.4 ns
+from about 2 ns before P1 rises until every latch has resolved, and at 2 ns from the fall of CLK until P1 falls
+(benches/labdsm_steps.inc). Every loop run checks each decision against int2's output at its strobe, and
+quantizer_repeat runs the same settings against reltol 1e-4 at every corner. The attempts are listed below with the
+runs that gave their figures; the development runs shared the machine with two to four other jobs, so their CPU
+seconds are less exact than their point and iteration counts.
+
+| attempt | figure | kept |
+|---------|--------|------|
+| KLU in place of the default solver | 36-cycle tt sine deck with the comb: 6.69 to 4.29 CPU s a cycle, the same points | yes |
+| pacing from the rise of P1 only | 36-cycle tt sine deck: 193 points a cycle, but 8 of 34 decisions wrong (doc/failures/strongarm-one-step-decision.rst) | no |
+| pacing from p1_slow, 0.4 ns and 2 ns steps | 40-cycle sine decks at the four corners: no wrong decision; 1,167 iterations a cycle at tt, 2,785 at ff_cold | yes |
+| xtrtol 14 in place of 7 | 40-cycle sine decks: a fifth fewer iterations, but one decision two codes off at tt and at ss_hot | no |
+| device bypass | 36-cycle tt sine deck: 22 % less CPU, but int1 and int2 215 uV and 5.6 mV from a reltol 1e-4 run, against 56 uV and 0.54 mV without | no |
+| abstol 1e-10, xmu 0.3 and 0.4, gear, backward Euler | 8- to 24-cycle decks: within 5 % of the iterations, or more | no |
+| step limit 100 ns, a clock edge without breakpoints | 12-cycle tt deck: no fewer iterations | no |
+
+At ff_cold Newton takes about 10 iterations a point at the clock edges, against about 5 at tt, at any step control
+tried. The StrongARM's reset bootstraps its input gates, and so the preamplifier outputs behind their 80 kOhm loads,
+from 1.97 to 3.09 V with AVDD at 1.98 V (3-cycle ff_cold sine deck with every node saved). This is a circuit matter,
+listed as comparator_preamp_kick. The model benches' int1 transients run at reltol 2e-4, checked against gear with a
+1 ns step at reltol 1e-5, and a model run of 2^16 cycles in Icarus took 12 to 14 CPU s in the CI run above.
 
 ## 4. Tools
 
@@ -119,7 +145,7 @@ The commands below set up and run everything on a fresh machine.
 
 | command     | what it does |
 |-------------|--------------|
-| `make sine` | sets up, netlists the schematics, builds the d_cosim library and converts the default sine at tt with the whole modulator, printing its SINAD (about 45 minutes of one core) |
+| `make sine` | sets up, netlists the schematics, builds the d_cosim library and converts the default sine at tt with the whole modulator, printing its SINAD (about 25 minutes of one core) |
 | `make test` | sets up and builds the same, runs the measurement tests and `signoff run` on each configuration in signoff/ |
 | `make dwa-bench` | runs the self-checking DWA bench in Icarus |
 | `make dwa-flow` | takes the DWA logic through the stock OpenROAD flow and prints its route violations and slacks |
