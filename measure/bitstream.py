@@ -34,24 +34,25 @@ def read_codes(options, first=0, name="dout.txt"):
     return codes(table, BITS, times, options.supply)
 
 
-def cpu_seconds(folder):
-    """ngspice's analysis time (CPU seconds, from rusage) in the run's log, or None where it printed none."""
+def log_number(folder, pattern):
+    """The last number that pattern's group catches in the run's log, or None where there is none."""
     try:
         with open(os.path.join(folder, "run.log")) as stream:
-            found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", stream.read())
+            found = re.findall(pattern, stream.read())
     except OSError:
         return None
     return float(found[-1]) if found else None
 
 
+def cpu_seconds(folder):
+    """ngspice's analysis time (CPU seconds, from rusage) in the run's log, or None where it printed none."""
+    return log_number(folder, r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
+
+
 def accepted_points(folder):
     """ngspice's accepted time points (from rusage all) in the run's log, or None where it printed none."""
-    try:
-        with open(os.path.join(folder, "run.log")) as stream:
-            found = re.findall(r"Accepted timepoints = ([0-9]+)", stream.read())
-    except OSError:
-        return None
-    return int(found[-1]) if found else None
+    points = log_number(folder, r"Accepted timepoints = ([0-9]+)")
+    return None if points is None else int(points)
 
 
 def main(body):

@@ -49,6 +49,12 @@ def search(mean_of):
     return code, seen
 
 
+def model_mean(program, folder, code):
+    """The model's output mean (V) at one TRIM code, sinc3-decimated over the averaged cycles."""
+    codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, trim=code)
+    return spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
+
+
 def run():
     run, temp, seed = common.corner()
     if abs(temp - TRIM_TEMP) > 0.01:
@@ -75,9 +81,7 @@ def run():
 
     def mean_at(degrees, code):
         if (degrees, code) not in means:
-            program, folder = programs[degrees]
-            codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, trim=code)
-            means[degrees, code] = spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
+            means[degrees, code] = model_mean(*programs[degrees], code)
         return means[degrees, code]
 
     # search at 27 C, then the same code at every temperature

@@ -3,12 +3,11 @@
 # ==============================================================================
 import math
 
-from measure import spectrum
 from measure.bitstream import main
-from measure.waves import MeasureError, dac_volts, figure
+from measure.waves import MeasureError, figure
 
-from . import common, int1_runs, params
-from .trim import CYCLES, DECIMATION, TRIM_TEMP
+from . import common, int1_runs
+from .trim import TRIM_TEMP, model_mean
 
 # design step of one trim code, input-referred
 STEP = 0.6e-3
@@ -63,8 +62,7 @@ def run():
     # model means at TRIM 0, each bit alone and the top code
     means = {}
     for code in [0] + list(BITS.values()) + [HIGHEST]:
-        codes, _ = params.simulate_model(program, run["dir"], f"trim{code:+d}", CYCLES, trim=code)
-        means[code] = spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
+        means[code] = model_mean(program, run["dir"], code)
 
     # model figures
     steps, errors, worst = bit_steps(means)
