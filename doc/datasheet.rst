@@ -101,8 +101,10 @@ for a DC input Vin in volts.
 
 Every figure below was made by the CI run of 2026-12-24 on commit e14e9b3,
 which ran `signoff run` whole on signoff/labdsm.toml and signoff/int1.toml on
-a clean clone. The final tree changes only the documents, the plots and one
-test of the measurement code that reads ngspice's run log. Each
+a clean clone. The final tree changes only the documents, the plots, one
+test, and two shared helpers (the run-log reader and the trim benches' model
+mean), which gave the same figures on the tt sine run folder and in trim_steps
+and trim at tt. Each
 row gives the worst value over the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
 105 C), ss_cold (1.62 V, -40 C) and ff_cold (1.98 V, -40 C), and over the
 fixed-seed mismatch samples where the row has them. The source column tells
