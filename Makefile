@@ -1,7 +1,7 @@
 # ==============================================================================
 # Makefile    builds, simulates and signs off labdsm
 # ==============================================================================
-CELLS    := ota1 ota2 bias dac1 dac2 trim comparator ladder clockgen dwaio
+CELLS    := ota1 ota2 bias bootstrap dac1 dac2 trim comparator ladder clockgen dwaio
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG   := signoff/labdsm.toml
@@ -44,7 +44,7 @@ build/layout/%.mag: layout/%.tcl layout/units.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1
 	@test -f $@ || { echo "magic saved no cell $* (see build/layout/$*.log)"; exit 1; }
 
-build/layout/int1.mag: build/layout/ota1.mag build/layout/dac1.mag build/layout/trim.mag
+build/layout/int1.mag: build/layout/ota1.mag build/layout/dac1.mag build/layout/trim.mag build/layout/bootstrap.mag
 
 # The picture of int1 in the README is made from its GDS with KLayout.
 PYTHON_EXE ?= python3

@@ -17,8 +17,8 @@
 * The trim and the comparators' reference pairs kick the taps, which must be
 * back within 1 mV of their divider values when P1 rises and the comparators
 * strobe.
-.save v(xdut.p1) v(xdut.xquant.t9) v(xdut.xquant.t11) v(xdut.xquant.t13) v(xdut.t14) v(xdut.xquant.t15)
-+     v(xdut.t16) v(xdut.xquant.t17) v(xdut.t18) v(xdut.xquant.t19) v(xdut.xquant.t21) v(xdut.xquant.t23)
+.save v(xdut.p1) v(xdut.t2) v(xdut.t4) v(xdut.xquant.t9) v(xdut.xquant.t11) v(xdut.xquant.t13)
++     v(xdut.xquant.t15) v(xdut.xquant.t17) v(xdut.xquant.t19) v(xdut.xquant.t21) v(xdut.xquant.t23)
 .control
-wrdata taps.txt v(xdut.p1) v(xdut.xquant.t9) v(xdut.xquant.t11) v(xdut.xquant.t13) v(xdut.t14) v(xdut.xquant.t15) v(xdut.t16) v(xdut.xquant.t17) v(xdut.t18) v(xdut.xquant.t19) v(xdut.xquant.t21) v(xdut.xquant.t23)
+wrdata taps.txt v(xdut.p1) v(xdut.t2) v(xdut.t4) v(xdut.xquant.t9) v(xdut.xquant.t11) v(xdut.xquant.t13) v(xdut.xquant.t15) v(xdut.xquant.t17) v(xdut.xquant.t19) v(xdut.xquant.t21) v(xdut.xquant.t23)
 .endc

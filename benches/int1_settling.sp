@@ -11,6 +11,11 @@ int1_settling    settling of the first integrator's output step
 .param t8      = {tstart + 8 * tclk}
 .param t9      = {t8 + half + long}
 .param t10     = {t9 + half + long}
+.param t11     = {t10 + half + long}
+.param t12     = {t11 + half + long}
+.param t13     = {t12 + half + long}
+.param t14     = {t13 + half + long}
+.param short   = {(half - 10n) / 4}
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -27,39 +32,38 @@ rbias  avdd  vbn 10meg
 xmbias vbn vbn avss avss sky130_fd_pr__nfet_01v8 l=1 w=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbias vbn avss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* Ladder taps as their Thevenin equivalents: 14 kOhm, the two parts of the
-* string of 32 res_high_po units of 1.78 kOhm in parallel, and the 1.15 pF
-* tap capacitor.
-vt14   t14s  0 0.85
-vt16   t16s  0 0.9
-vt18   t18s  0 0.95
-rt14   t14s  t14 14k
-rt16   t16s  t16 14k
-rt18   t18s  t18 14k
-xct14  t14 avss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-xct16  t16 avss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
-xct18  t18 avss sky130_fd_pr__cap_mim_m3_1 w=23.8 l=23.8
+* The trim's ladder taps as their Thevenin equivalents: the two parts of the
+* string of 32 res_high_po units of 1.78 kOhm in parallel, and the 1.15 pF tap
+* capacitor. VREFN is the third level.
+vt2    t2s   0 0.55
+vt4    t4s   0 0.6
+rt2    t2s   t2 3.3k
+rt4    t4s   t4 6.2k
+xct2   t2 avss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+xct4   t4 avss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * ------------------------------------------------------------------------------
 * Phases through 50 Ohm with 2 ns edges
 * ------------------------------------------------------------------------------
-* Eight cycles at 1.28 MHz, then two whose phase 2 lasts four times as long.
+* Eight cycles at 1.28 MHz, then four whose phase 2 lasts four times as long,
+* then two more like the last two whose phase 1 lasts a quarter of its length.
 * The phases keep 10 ns apart at mid-swing and the delayed copies lag by
 * 4 ns, as the clock generator gives them. Each phase is one source for the
 * normal cycles in series with one for the long ones.
-.subckt phase out start=0 normal=1n stretched=1n low=0 high=1.8
-vnormal mid 0   pulse({low} {high} {tstart + start} 2n 2n {normal - 2n} {tclk} 8)
-vlong   out mid pulse(0 {high - low} {t8 + start} 2n 2n {stretched - 2n} {half + long} 2)
+.subckt phase out start=0 normal=1n stretched=1n late=1n low=0 high=1.8
+vnormal mid  0   pulse({low} {high} {tstart + start} 2n 2n {normal - 2n} {tclk} 8)
+vlong   last mid pulse(0 {high - low} {t8 + start} 2n 2n {stretched - 2n} {half + long} 4)
+vlate   out  last pulse(0 {high - low} {t12 + start} 2n 2n {late - 2n} {half + long} 2)
 .ends phase
 
-xp1    p1s   phase start=0            normal={half - 10n} stretched={half - 10n} high={vdd}
-xp1b   p1bs  phase start=0            normal={half - 10n} stretched={half - 10n} low={vdd} high=0
-xp1d   p1ds  phase start=4n           normal={half - 10n} stretched={half - 10n} high={vdd}
-xp1db  p1dbs phase start=4n           normal={half - 10n} stretched={half - 10n} low={vdd} high=0
-xp2    p2s   phase start={half}       normal={half - 10n} stretched={long - 10n} high={vdd}
-xp2b   p2bs  phase start={half}       normal={half - 10n} stretched={long - 10n} low={vdd} high=0
-xp2d   p2ds  phase start={half + 4n}  normal={half - 10n} stretched={long - 10n} high={vdd}
-xp2db  p2dbs phase start={half + 4n}  normal={half - 10n} stretched={long - 10n} low={vdd} high=0
+xp1    p1s   phase start=0            normal={half - 10n} stretched={half - 10n} late={short} high={vdd}
+xp1b   p1bs  phase start=0            normal={half - 10n} stretched={half - 10n} late={short} low={vdd} high=0
+xp1d   p1ds  phase start=4n           normal={half - 10n} stretched={half - 10n} late={short} high={vdd}
+xp1db  p1dbs phase start=4n           normal={half - 10n} stretched={half - 10n} late={short} low={vdd} high=0
+xp2    p2s   phase start={half}       normal={half - 10n} stretched={long - 10n} late={long - 10n} high={vdd}
+xp2b   p2bs  phase start={half}       normal={half - 10n} stretched={long - 10n} late={long - 10n} low={vdd} high=0
+xp2d   p2ds  phase start={half + 4n}  normal={half - 10n} stretched={long - 10n} late={long - 10n} high={vdd}
+xp2db  p2dbs phase start={half + 4n}  normal={half - 10n} stretched={long - 10n} late={long - 10n} low={vdd} high=0
 rp1    p1s   p1   50
 rp1b   p1bs  p1b  50
 rp1d   p1ds  p1d  50
@@ -83,7 +87,10 @@ vinp   srcp 0 pwl(0 {vcm}
 + {tstart + 6 * tclk - quarter} {vcm + 0.4}   {tstart + 6 * tclk - quarter + 1n} {vcm - 0.4}
 + {tstart + 7 * tclk - quarter} {vcm - 0.4}   {tstart + 7 * tclk - quarter + 1n} {vcm + 0.4}
 + {t8 - quarter}               {vcm + 0.4}   {t8 - quarter + 1n}               {vcm - 0.4}
-+ {t9 - quarter}               {vcm - 0.4}   {t9 - quarter + 1n}               {vcm + 0.4})
++ {t9 - quarter}               {vcm - 0.4}   {t9 - quarter + 1n}               {vcm + 0.4}
++ {t11 - quarter}              {vcm + 0.4}   {t11 - quarter + 1n}              {vcm - 0.4}
++ {t12 - quarter}              {vcm - 0.4}   {t12 - quarter + 1n}              {vcm + 0.4}
++ {t13 - quarter}              {vcm + 0.4}   {t13 - quarter + 1n}              {vcm - 0.4})
 vinn   srcn 0 pwl(0 {vcm}
 + {tstart + 1 * tclk - quarter} {vcm}         {tstart + 1 * tclk - quarter + 1n} {vcm - 0.4}
 + {tstart + 2 * tclk - quarter} {vcm - 0.4}   {tstart + 2 * tclk - quarter + 1n} {vcm + 0.4}
@@ -93,7 +100,10 @@ vinn   srcn 0 pwl(0 {vcm}
 + {tstart + 6 * tclk - quarter} {vcm - 0.4}   {tstart + 6 * tclk - quarter + 1n} {vcm + 0.4}
 + {tstart + 7 * tclk - quarter} {vcm + 0.4}   {tstart + 7 * tclk - quarter + 1n} {vcm - 0.4}
 + {t8 - quarter}               {vcm - 0.4}   {t8 - quarter + 1n}               {vcm + 0.4}
-+ {t9 - quarter}               {vcm + 0.4}   {t9 - quarter + 1n}               {vcm - 0.4})
++ {t9 - quarter}               {vcm + 0.4}   {t9 - quarter + 1n}               {vcm - 0.4}
++ {t11 - quarter}              {vcm - 0.4}   {t11 - quarter + 1n}              {vcm + 0.4}
++ {t12 - quarter}              {vcm + 0.4}   {t12 - quarter + 1n}              {vcm - 0.4}
++ {t13 - quarter}              {vcm - 0.4}   {t13 - quarter + 1n}              {vcm + 0.4})
 rinp   srcp inp 1k
 rinn   srcn inn 1k
 
@@ -102,9 +112,10 @@ rinn   srcn inn 1k
 * ------------------------------------------------------------------------------
 * Code 8 in the even cycles and 0 in the odd ones, against the input, so the
 * differential output steps by the full 0.8 V each cycle between -0.4 and
-* +0.4 V. Cycle 8 (code 8) and cycle 9 (code 0) are the long ones.
+* +0.4 V. Cycles 8, 10 and 12 (code 8) and 9, 11 and 13 (code 0) are the long
+* ones, and from cycle 10 on the input follows the code.
 vsel   selbase 0       pulse(0 {vdd} {tstart + half - 10n} 1n 1n {tclk - 1n} {2 * tclk} 4)
-vsell  sel     selbase pulse(0 {vdd} {t8 + half - 10n} 1n 1n {half + long - 1n} {4 * long} 1)
+vsell  sel     selbase pulse(0 {vdd} {t8 + half - 10n} 1n 1n {half + long - 1n} {2 * (half + long)} 3)
 rsel0  sel sel0 1k
 rsel1  sel sel1 1k
 rsel2  sel sel2 1k
@@ -124,7 +135,7 @@ rtrim4 trim4 0 1k
 * ------------------------------------------------------------------------------
 * The eight 100 fF Cs2 units of a side, as one 800 fF capacitor that stays on
 * through both phases. The kit's mf sets only the mismatch, not the value.
-xdut   inp inn outp outn vcm vrefp vrefn t14 t16 t18
+xdut   inp inn outp outn vcm vrefp vrefn t2 t4
 +      sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4
 +      p1 p1b p1d p1db p2 p2b p2d p2db vbn avdd avss int1
 xcsp   outp avss sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
@@ -158,9 +169,34 @@ xcsn   outn avss sky130_fd_pr__cap_mim_m3_1 w=19.95 l=19.95
 .meas tran drift_uv   param = '((pd3 - nd3) - (pd2 - nd2)) * 1e6'
 .meas tran error_uv   param = 'max(abs(down_error), abs(up_error)) * 1e6'
 
+* ------------------------------------------------------------------------------
+* Tracking: the same steps after a phase 1 of a quarter length
+* ------------------------------------------------------------------------------
+* From cycle 10 on the code equals the input, so the ideal step is zero, while
+* each bottom plate travels the full 0.8 V from the opposite reference in
+* phase 1. Cycles 12 and 13 repeat 10 and 11 with a quarter-length phase 1, so
+* their steps differ only by what the plates failed to track. A step runs from
+* the end of one phase 2 to the end of the next, so that it holds the kick of
+* each phase edge once.
+.meas tran pb9 find v(outp) at={t9 + half + long - 20n}
+.meas tran nb9 find v(outn) at={t9 + half + long - 20n}
+.meas tran pb10 find v(outp) at={t10 + half + long - 20n}
+.meas tran nb10 find v(outn) at={t10 + half + long - 20n}
+.meas tran pb11 find v(outp) at={t11 + half + long - 20n}
+.meas tran nb11 find v(outn) at={t11 + half + long - 20n}
+.meas tran pb12 find v(outp) at={t12 + half + long - 20n}
+.meas tran nb12 find v(outn) at={t12 + half + long - 20n}
+.meas tran pb13 find v(outp) at={t13 + half + long - 20n}
+.meas tran nb13 find v(outn) at={t13 + half + long - 20n}
+.meas tran step10    param = '(pb10 - nb10) - (pb9 - nb9)'
+.meas tran step11    param = '(pb11 - nb11) - (pb10 - nb10)'
+.meas tran step12    param = '(pb12 - nb12) - (pb11 - nb11)'
+.meas tran step13    param = '(pb13 - nb13) - (pb12 - nb12)'
+.meas tran tracking_uv param = 'max(abs(step12 - step10), abs(step13 - step11)) * 1e6'
+
 .save v(outp) v(outn)
 .options method=gear reltol=1e-5
-.tran 1n {t10}
+.tran 1n {t14}
 .control
 set num_threads=1
 .endc

@@ -15,7 +15,7 @@ model_int1_dc    virtual-ground error of int1 against its output
 * ------------------------------------------------------------------------------
 * These three come first and in the order of model_int1_cycles.inc, so that
 * their mismatch draws under a sample's seed are the same in both decks.
-xdut    inp inn outp outn vcm vrefp vrefn t14 t16 t18
+xdut    inp inn outp outn vcm vrefp vrefn t2 t4
 +       sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 trim0 trim1 trim2 trim3 trim4
 +       p1 p1b p1d p1db p2 p2b p2d p2db vbn avdd avss int1
 
@@ -24,7 +24,7 @@ ibias   avdd    ibias   10u
 rbias   avdd    ibias   10meg
 xbias   ibias   vbn     avdd    avss    bias
 
-xladder vrefp vrefn t9 t11 t13 t14 t15 t16 t17 t18 t19 t21 t23 avss ladder
+xladder vrefp vrefn t9 t11 t13 t15 t17 t19 t21 t23 t4 t2 avss ladder
 
 * ------------------------------------------------------------------------------
 * Supplies and references

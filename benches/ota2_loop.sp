@@ -24,10 +24,15 @@ vp1b    p1b     0       {vdd}
 vp2     p2      0       {vdd}
 vp2b    p2b     0       0
 
+* bootstrapped gates held at their integrating levels, the outputs' gates
+* about 0.85 AVDD above VCM as the bootstrap cells give them
+vbop    bop     0       {vcm + 0.85 * vdd}
+vbon    bon     0       {vcm + 0.85 * vdd}
+
 * ------------------------------------------------------------------------------
 * Amplifier and loop break
 * ------------------------------------------------------------------------------
-xdut    gatep   gaten   outp    outn    vcm     vbn     p1  p1b p2  p2b avdd avss ota2
+xdut    gatep   gaten   outp    outn    vcm     vbn     p1  p1b p2  p2b p1  bop bon avdd avss ota2
 
 * The loop opens at the gates, which take their DC from the outputs through 1 GOhm.
 vinj    drive   0       dc 0        ac 1

@@ -11,9 +11,8 @@ vavss   avss    0       0
 vvcm    vcm     0       {vcm}
 vrefp   vrefp   0       1.3
 vrefn   vrefn   0       0.5
-vt16    t16     0       0.9
-vt18    t18     0       0.95
-vt14    t14     0       0.85
+vt2     t2      0       0.55
+vt4     t4      0       0.6
 
 * bench current source with its 10 MOhm
 ibias   avdd    ibias   10u
@@ -26,10 +25,15 @@ vp1b    p1b     0       {vdd}
 vp2     p2      0       {vdd}
 vp2b    p2b     0       0
 
+* bootstrapped gates held at their integrating levels, the outputs' gates
+* about 0.85 AVDD above VCM as the bootstrap cells give them
+vbop    bop     0       {vcm + 0.85 * vdd}
+vbon    bon     0       {vcm + 0.85 * vdd}
+
 * ------------------------------------------------------------------------------
 * Amplifier and loop break
 * ------------------------------------------------------------------------------
-xdut    gatep   gaten   outp    outn    vcm     vbn     p1  p1b p2  p2b avdd avss ota1
+xdut    gatep   gaten   outp    outn    vcm     vbn     p1  p1b p2  p2b p1  bop bon avdd avss ota1
 
 * The loop opens at the gates, where the summing nodes lose only the pair's gate
 * capacitance. Each gate takes its DC from its own output through 1 GOhm, shifted
@@ -109,16 +113,16 @@ xcsn6   sumn vrefn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xcsn7   sumn vrefn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * trim units 24, 48, 96, 192 and 384 fF on ladder taps
-xctp0   sump t16   sky130_fd_pr__cap_mim_m3_1 w=3.31  l=3.31
-xctp1   sump t16   sky130_fd_pr__cap_mim_m3_1 w=4.75  l=4.75
-xctp2   sump t16   sky130_fd_pr__cap_mim_m3_1 w=6.78  l=6.78
-xctp3   sump t16   sky130_fd_pr__cap_mim_m3_1 w=9.65  l=9.65
-xctp4   sump t18   sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71
-xctn0   sumn t16   sky130_fd_pr__cap_mim_m3_1 w=3.31  l=3.31
-xctn1   sumn t16   sky130_fd_pr__cap_mim_m3_1 w=4.75  l=4.75
-xctn2   sumn t16   sky130_fd_pr__cap_mim_m3_1 w=6.78  l=6.78
-xctn3   sumn t16   sky130_fd_pr__cap_mim_m3_1 w=9.65  l=9.65
-xctn4   sumn t14   sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71
+xctp0   sump t2   sky130_fd_pr__cap_mim_m3_1 w=3.31  l=3.31
+xctp1   sump t2   sky130_fd_pr__cap_mim_m3_1 w=4.75  l=4.75
+xctp2   sump t2   sky130_fd_pr__cap_mim_m3_1 w=6.78  l=6.78
+xctp3   sump t2   sky130_fd_pr__cap_mim_m3_1 w=9.65  l=9.65
+xctp4   sump t4   sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71
+xctn0   sumn t2   sky130_fd_pr__cap_mim_m3_1 w=3.31  l=3.31
+xctn1   sumn t2   sky130_fd_pr__cap_mim_m3_1 w=4.75  l=4.75
+xctn2   sumn t2   sky130_fd_pr__cap_mim_m3_1 w=6.78  l=6.78
+xctn3   sumn t2   sky130_fd_pr__cap_mim_m3_1 w=9.65  l=9.65
+xctn4   sumn vrefn   sky130_fd_pr__cap_mim_m3_1 w=13.71 l=13.71
 
 * summing-node routing
 csump   sump    0       30f

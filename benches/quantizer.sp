@@ -23,7 +23,7 @@ xbias  ibias  vbn    avdd  0  bias
 * ------------------------------------------------------------------------------
 * Quantizer and its loads
 * ------------------------------------------------------------------------------
-xdut   inp inn vrefp vrefn p1 vbn th0 th1 th2 th3 th4 th5 th6 th7 t14 t16 t18 avdd 0 quantizer
+xdut   inp inn vrefp vrefn p1 vbn th0 th1 th2 th3 th4 th5 th6 th7 t2 t4 avdd 0 quantizer
 
 * dac2 input inverter and DWA interface on every output
 cth0   th0  0  20f

@@ -54,7 +54,7 @@ xl2    P2   AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 xl2b   P2B  AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 xl2d   P2D  AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 xl2db  P2DB AVSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-xquant INP INN VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T14 T16 T18 AVDD AVSS quantizer
+xquant INP INN VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T2 T4 AVDD AVSS quantizer
 .ends quantizer_stage
 
 xdut   inp inn vrefp vrefn clk vbn th0 th1 th2 th3 th4 th5 th6 th7 avdd 0 quantizer_stage

@@ -270,14 +270,16 @@ The items below are not met and stand in signoff/pending, which CI prints.
   against 1 mV, because the trim's return switches kick the middle of the
   ladder just before it. The kick is common to the two taps of each
   comparator, whose difference stays within 1.1 mV (0.011 LSB).
-- A review of the DWA top and the model found that the model clips neither
-  integrator and that its five-point sampled-charge table hides a
-  third-order sampling term from the SNDR run (doc/design_review.rst,
-  section 5). The review of the first complete build (section 6) found that
-  the model cannot see the bottom plates' memory of the previous code, that
-  int2's settling is not simulated, that the trim is judged at tt alone, and
-  that DWA is judged against the smaller of the kit's two MIM mismatch
-  figures. These are not changed yet.
+- A review of the DWA top and the model found that the model clipped neither
+  integrator and that its five-point sampled-charge table hid a third-order
+  sampling term from the SNDR run (doc/design_review.rst, section 5). The
+  review of the first complete build (section 6) found that the model could
+  not see the bottom plates' memory of the previous code, that int2's
+  settling was not simulated, that the trim was judged at tt alone, and that
+  DWA was judged against the smaller of the kit's two MIM mismatch figures.
+  The model has since been rebuilt (section 10), but the figures of this
+  datasheet come from the CI run before it, and int1_settling with a short
+  phase 1 is not built.
 - The whole-modulator transient costs 3.72 CPU s a cycle against a 3 s
   budget, and CI took 2,994 s on 8 cores and 356 core-minutes against 30
   minutes and 200 core-minutes. The StrongARM's reset drives the
@@ -285,3 +287,59 @@ The items below are not met and stand in signoff/pending, which CI prints.
 - Smaller items: the source junction areas of even-finger devices, the skew of
   the clock generator's complements, and the MIM overlap capacitance that
   Magic adds on top of the MIM devices.
+
+10. Real-number model
+---------------------
+
+The model benches (sndr, supply_spur, trim, trim_steps and the model half of
+dcsteps) build the real-number model from block runs at the row's corner and
+sample. The table gives where each of its terms comes from.
+
+=============================  ==========================================  ==========================================
+term                           block run                                   form in the model
+=============================  ==========================================  ==========================================
+int1 and int2 clip levels      int1 and int2 held in phase 2, DC sweeps    each side's output where the OTA's gain
+                               out to 0.2 V inside the supply              falls to a tenth of its gain at zero
+ota1 virtual-ground error      int1's DC sweep in 0.1 V steps              straight lines between the points
+int1 sampled charge            int1 transient, nine input levels, each     fifth-order polynomial with odd and even
+                               in a pair on the two zero codes             terms, and the input offset
+bottom-plate memory            the same transient, a cycle after all       quadratic eps(vin) of the units on SEL0
+                               units on one reference against the pair     to SEL3, and of those on SEL4 to SEL7
+int2 sampled charge            int2 transient, nine levels on their        fifth-order polynomial with its offset
+                               thermometer codes, phases at the clock
+                               generator's edges
+phase 2 integrating time       clockgen bench at the corner                from the rise of P2D to the fall of P2
+dac1 unit mismatch             kit MIM draws under the run's seed          per-unit capacitance
+=============================  ==========================================  ==========================================
+
+The sndr bench also runs the loop with the same draw of the dac1 units
+scaled from the sign-off models' MIM mismatch (0.47 %/sqrt(um2), 0.03 % a
+unit) to that of the kit's classic model file (2.8 %/sqrt(um2), 0.18 % a
+unit). The figures below come from development runs of the sndr bench on
+commit b0611db with this model, not from a CI run. The same bench gave
+84.4 dB at ss_hot and 85.1 dB at ff_cold with DWA, where the model of
+section 5 gave 84.5 and 86.2 dB, so the 86 dB stretch is no longer reached
+at ff_cold, where four noise seeds spread the figure over 0.5 dB. At
+ss_cold, where the dac1 switches are nearly off, it gave 26.4 dB against
+51.4 dB, with a memory of up to 12 % that does not follow the previous
+reference in a straight line.
+
+=====================================  ============  ==================
+figure at tt                           model         model of section 5
+=====================================  ============  ==================
+SNDR with DWA                          85.3 dB       85.4 dB
+SNDR without DWA                       84.5 dB       79.4 dB
+SNDR with DWA, classic mismatch        85.0 dB
+SNDR without DWA, classic mismatch     67.1 dB
+phase 2 integrating time               374.4 ns      370.6 ns, typed
+int1 and int2 clip levels              +-1.54 V      none
+cube term of int1's sampled input      7.5e-5        none, 5 points
+rms residual of that fit               1.4 uV
+=====================================  ============  ==================
+
+At tt the units on SEL4 to SEL7 keep 0.060 to 0.063 % of their previous
+reference, with the sign opposite to incomplete tracking, and those on SEL0 to
+SEL3 under 0.01 %. The cause is not found. With DWA held off this memory
+cancels part of the harmonics of this draw of the units: with the memory set
+to zero the same run gives 79.9 dB without DWA and 84.8 dB with it. The cube
+term puts the third harmonic of the -6 dBFS tone at about -110 dBc.

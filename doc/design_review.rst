@@ -359,7 +359,9 @@ stand in signoff/pending.
      - serious while D1 stands
      - Extend the DC sweep to the swing limit and clip both integrators
        there, tested against the recovery from twice full scale.
-     - dcsteps bench (model_agreement); pending row model_swing_limit.
+     - dcsteps bench (model_agreement); the swing figures of the model
+       benches; tests/test_model_loop.py clips an input of 1.5 times full
+       scale in both signs.
    * - M2
      - The sampled-charge table has five points joined by straight lines,
        and the -6 dBFS tone peaks at 0.4 V, so an odd curve x + kx^3 is a
@@ -368,14 +370,15 @@ stand in signoff/pending.
      - serious
      - Null all nine DAC levels and fit a polynomial, with a test that a
        known cubic gives its HD3 within 1 dB.
-     - sndr bench; pending row model_charge_table_points.
+     - sndr bench (charge figures); tests/test_model_loop.py, where a
+       cubic of -80 dBc gives its HD3 within 1 dB.
    * - M3
      - params.py takes 20 ns of each phase 2 for the non-overlap and the
        delayed edge, a value typed from the clockgen bench (11 to 26 ns).
      - minor
      - Take it from the clock generator's run at the corner. The settling
        time is at least 19 time constants, so no figure moves.
-     - pending row model_phase_edges_typed.
+     - integrate_ns figure of the model benches.
    * - M4
      - The trim search takes the direction of the trim (a higher code
        raises the mean) as a constant, although the bench measures each
@@ -393,8 +396,12 @@ stand in signoff/pending.
 The first complete build (model, DWA flow and datasheet) was read and measured
 on CI's run folders by a reviewer who had the specification, the plan and the
 built tree. Each case below passed the rows of that build. V4 is fixed with D1.
-V1, V2, V3, V5 and V6 belong to the switch rework, which is not built yet, and
-stand in signoff/pending under the names given.
+V1 and V3 are fixed by bootstrapped gates on every switch that passes the
+input, VCM or an OTA output, and by moving the trim to the foot of the ladder
+(doc/failures/dac1-switches-ss-cold.rst). The model carries the memory of V2
+and int2's sampling error of V3, and the sndr bench prints the figures of V6
+(datasheet, section 10). The rows that V2 and V5 asked for are built, and
+those that miss stand in signoff/pending under the names given.
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +422,10 @@ stand in signoff/pending under the names given.
      - Boost the NMOS gates or move the switched nodes out of the band,
        with no terminal pair above AVDD. Widening alone must hold over
        mismatch.
-     - int1_settling, sndr and supply_spur at ss_cold; pending rows
-       int1:spec:int1_settling, labdsm:spec:sndr, labdsm:spec:supply_spur.
+     - int1_settling, int2_settling, sndr and supply_spur at ss_cold; the
+       project's terminal_voltage row at ff_cold, which stands in
+       signoff/pending for the clock generator's and the comparators' NAND
+       middle nodes.
    * - V2
      - The sampled-charge table nulls each level with a DAC code of the
        same value, so the bottom plates' memory of the previous code sums
@@ -425,7 +434,8 @@ stand in signoff/pending under the names given.
      - serious
      - An int1 run with the input held and the previous code varied, a
        memory term in the model, and int1_settling with a short phase 1.
-     - pending row model_tracking_memory.
+     - memory figures of the sndr bench; the int1_tracking row, pending
+       as int1:spec:int1_tracking.
    * - V3
      - dac2's switches scale with its capacitors and see the same band,
        and no run sees int2's settling; the model takes int2 as ideal but
@@ -433,7 +443,8 @@ stand in signoff/pending under the names given.
      - minor
      - Mend dac2 with dac1, add an int2 settling row at every corner and
        carry int2's sampling error into the model.
-     - pending row int2_settling.
+     - int2_settling row at every corner; int2 figures of the sndr
+       bench.
    * - V4
      - The start-up figure read only common modes. In CI's tt run both
        integrators sat at +1.67 to +1.80 V differential from cycle 12 to
@@ -453,7 +464,7 @@ stand in signoff/pending under the names given.
      - serious
      - A row of the project's own that trims at 27 C on ss (1.62 V) and ff
        (1.98 V) and reads the offset at -40 and 105 C on the same die.
-     - pending row trim_over_process.
+     - trim_process_offset row, 20 samples at ss and ff.
    * - V6
      - The sign-off's models give the MIM 0.47 %/sqrt(um2) of mismatch,
        the kit's classic model file 2.8 %/sqrt(um2), so DWA is judged
@@ -461,7 +472,8 @@ stand in signoff/pending under the names given.
      - minor
      - State both and print the SNDR with and without DWA at the larger
        mismatch.
-     - pending row dwa_larger_mismatch.
+     - sndr bench (larger-mismatch figures) and the comment of
+       dac1_unit_spread in labdsm.toml.
    * - V7
      - With ideal parameters the model gives 92.46 dB against 92.5 dB from
        an independent simulation of the same noise transfer function, and

@@ -152,8 +152,8 @@ proc rails {x1 x2 wp} {
 # transmission gates of each side. s is +1 when the array lies to the right.
 # The slice's bank lines run on m3 at fixed offsets from the bank edge xb.
 set lines {
-    OUTP 0.3  OUTN 0.94  AVSS 5.0  AVDD 5.64  VREFN 7.2  VREFP 8.0
-    P2D 15.0  P2DB 15.7  INP 17.3  P1D 18.6  P1DB 19.24  INN 19.88
+    OUTP 0.3  OUTN 0.94  AVSS 5.0  AVDD 5.64  VREFN 7.2  VREFP 8.0  BSN 13.5
+    P2D 15.0  P2DB 15.7  INP 17.3  BSP 18.6  P1DB 19.24  INN 19.88
 }
 proc at {xb s offset} { expr {$xb + $s * $offset} }
 proc line {xb s net} { global lines; at $xb $s [dict get $lines $net] }
@@ -198,11 +198,16 @@ proc slice {xb s base k} {
     h2 [at $xb $s 3.88]  [at $xb $s 9.38]  [lvl 10]
     h2 [at $xb $s 3.88]  [at $xb $s 9.38]  [lvl 11]
 
-    # gates: SEL, SB, S, P2D, P1D below and SEL, S, SB, P2DB, P1DB above
+    # gates: SEL, SB, S, P2D, BSP, BSN below and SEL, S, SB, P2DB, P1DB above
     foreach i {0 1 2 3 4 5 6 7 8 9} { gate $col($i) gn; gate $col($i) gp }
-    foreach {x1 x2} [list $sel $col(0) $col(1) $xsb $col(4) $col(5) $col(6) $col(7) $col(8) $col(9)] {
+    foreach {x1 x2} [list $sel $col(0) $col(1) $xsb $col(4) $col(5) $col(6) $col(7) $col(8) [line $xb $s BSP]] {
         h2 [expr {$x1 - $s * 0.2}] [expr {$x2 + $s * 0.2}] $gn
     }
+
+    # BSN leaves the n-side sampling gate one track below the gate track
+    set ybsn [expr {$gn - 0.42}]
+    r m2 [expr {$col(9) - 0.13}] $ybsn [expr {$col(9) + 0.13}] $gn
+    h2 [expr {$col(9) + $s * 0.13}] [expr {[line $xb $s BSN] - $s * 0.2}] $ybsn
     foreach {x1 x2} [list $sel $col(0) $col(1) $col(2) $xsb $col(5) $col(6) $col(7) $col(8) $col(9)] {
         h2 [expr {$x1 - $s * 0.2}] [expr {$x2 + $s * 0.2}] $gp
     }
@@ -224,7 +229,7 @@ proc slice {xb s base k} {
 
     # bank lines
     foreach {net y} [list AVSS [lvl 10] AVDD [lvl 11] VREFN [lvl 5] VREFP [lvl 4] \
-                         P2D $gn P2DB $gp INP [lvl 6] P1D $gn P1DB $gp INN [lvl 7]] {
+                         P2D $gn P2DB $gp INP [lvl 6] BSP $gn P1DB $gp INN [lvl 7] BSN $ybsn] {
         via v2 [line $xb $s $net] $y
     }
     foreach {net y} [list AVSS $ys AVDD $yw] {
@@ -385,9 +390,9 @@ foreach {dx y} [list -6.0 $ys -6.64 $yw] {
 set joins [list \
     AVSS  [list [line $xl 1 AVSS] 0 [expr {$cx - 6.0}] [line $xr -1 AVSS]] \
     AVDD  [list [line $xl 1 AVDD] [expr {$cx - 6.64}] [line $xr -1 AVDD]] \
-    P1    [list [expr {$cx - 4.64}] [expr {$cx + 4.64}]] \
+    BT1   [list [expr {$cx - 4.64}] [expr {$cx + 4.64}]] \
     P1B   [list [expr {$cx - 3.64}] [expr {$cx + 3.64}]]]
-foreach net {OUTP OUTN VREFN VREFP P2D P2DB INP P1D P1DB INN} {
+foreach net {OUTP OUTN VREFN VREFP P2D P2DB INP BSP P1DB INN BSN} {
     lappend joins $net [list [line $xl 1 $net] [line $xr -1 $net]]
 }
 set y -37.0
@@ -419,14 +424,15 @@ edge VREFN [line $xl 1 VREFN]
 for {set k 0} {$k < 8} {incr k} {
     edge SEL$k [at [expr {$k < 4 ? $xl : $xr}] [expr {$k < 4 ? 1 : -1}] [expr {1.58 + 0.64 * ($k % 4)}]]
 }
-edge P1   [expr {$cx - 4.64}]
+edge BT1  [expr {$cx - 4.64}]
 edge P1B  [expr {$cx - 3.64}]
-edge P1D  [line $xl 1 P1D]
+edge BSP  [line $xl 1 BSP]
 edge P1DB [line $xl 1 P1DB]
-edge P2   $cx
+edge BT2  $cx
 edge P2B  [expr {$cx + 2.0}]
 edge P2D  [line $xl 1 P2D]
 edge P2DB [line $xl 1 P2DB]
+edge BSN  [line $xl 1 BSN]
 edge AVDD [line $xl 1 AVDD]
 edge AVSS [line $xl 1 AVSS]
 

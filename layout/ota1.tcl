@@ -180,8 +180,9 @@ proc half {s} {
     r m4 171.8 18 174.2 18.6
     stack 174 18.3 {v3 v2 v1}
 
-    # CMFB switches: S1T, S1B on P1 and S2B, S2T on P2
-    set tgs [list [list RT$s VCM 1] [list RB$s VBN 1] [list RB$s CMC 2] [list RT$s OUT$s 2]]
+    # CMFB switches: S1T, S1B on P1 and S2B, S2T on P2, the NMOS gates of S1T
+    # and S2T taken from the bootstrapped nets
+    set tgs [list [list RT$s VCM 1 BT1] [list RB$s VBN 1 P1] [list RB$s CMC 2 P2] [list RT$s OUT$s 2 BO]]
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {161 + 2.8 * $k}]
         set phase [lindex $tgs $k 2]
@@ -196,20 +197,25 @@ proc half {s} {
         set g [expr {$x - 0.35}]
         via li $g 2.18
         via li $g 7.16
+        switch [lindex $tgs $k 3] {
+            BT1 { vw m1 $g 2.18 3.0; via v1 $g 3.0 }
+            P1  { vw m1 $g 1.6 2.18; via v1 $g 1.6 }
+            P2  { via v1 $g 2.1 }
+            BO  { vw m1 $g 2.18 3.5; via v1 $g 3.5 }
+        }
         if {$phase == 1} {
-            vw m1 $g 1.6 2.18
-            via v1 $g 1.6
             vw m1 $g 7.16 7.9
             via v1 $g 7.9
         } else {
-            via v1 $g 2.1
             vw m1 $g 7.16 8.5
             via v1 $g 8.5
         }
         via v1 $a [expr {[string match RB* [lindex $tgs $k 0]] ? 4.0 : 5.0}]
     }
-    hw m2 160.5 176.15 1.6
+    hw m2 163.3 176.15 1.6
     hw m2 165.9 176.95 2.1
+    hw m2 160.5 179.35 3.0
+    hw m2 168.9 [expr {$s eq "P" ? 180.15 : 180.95}] 3.5
     hw m2 160.5 177.75 7.9
     hw m2 165.9 178.55 8.5
     hw m2 163.78 174.15 4.0
@@ -261,12 +267,19 @@ set my 1
 # ------------------------------------------------------------------------------
 foreach x {161.585 164.385} { r m1 [expr {$x - 0.115}] -40 [expr {$x + 0.115}] -6.84 }
 foreach x {176.0 176.8 177.6 178.4} { vw m1 $x -40 40 }
-foreach {x y} {176.0 1.6 176.8 2.1 177.6 7.9 178.4 8.5} {
+foreach {x y} {176.0 1.6 176.8 2.1 177.6 7.9 178.4 8.5 179.2 3.0} {
     via v1 $x $y
     via v1 $x -$y
 }
 via v1 164.385 -3.5
 r m4 180.3 -40 181.9 40
+
+# BT1 from the bottom edge, BOP and BON from the top edge
+vw m1 179.2 -40 3.0
+vw m1 180.0 3.5 40
+vw m1 180.8 -3.5 40
+via v1 180.0 3.5
+via v1 180.8 -3.5
 
 net TAIL m2 12 0
 net XCM m1 42.5 25
@@ -283,11 +296,14 @@ net CMC m2 100 17.3
 #   VCM  m1 bottom     x 161.585           VBN  m1 bottom     x 164.385
 #   P1   m1 bottom     x 176.0             P2   m1 bottom     x 176.8
 #   P1B  m1 bottom     x 177.6             P2B  m1 bottom     x 178.4
+#   BT1  m1 bottom     x 179.2
+#   BOP  m1 top        x 180.0             BON  m1 top        x 180.8
 #   AVDD m3 rails      y 38.2 to 40 and -40 to -38.2, x 0 to 182
 #   AVSS m3 rail       y -0.9 to 0.9, x 1.0 to 182
 #
-# Every bottom pin is a 0.3 um wide m1 line ending on the edge y = -40.
-# The clock lines run the full height and also end on the top edge y = 40.
+# Every bottom pin is a 0.3 um wide m1 line ending on the edge y = -40, and
+# BOP and BON end on the top edge y = 40 in the same way. The clock lines run
+# the full height and also end on the top edge.
 
 pin INP  m2 0 5.17 0.4 5.47 1
 pin INN  m2 0 -5.47 0.4 -5.17 2
@@ -299,8 +315,11 @@ pin P1   m1 175.85 -40 176.15 -39.6 7
 pin P1B  m1 177.45 -40 177.75 -39.6 8
 pin P2   m1 176.65 -40 176.95 -39.6 9
 pin P2B  m1 178.25 -40 178.55 -39.6 10
-pin AVDD m3 0 38.2 2 40 11
-pin AVSS m3 1.0 -0.9 3.0 0.9 12
+pin BT1  m1 179.05 -40 179.35 -39.6 11
+pin BOP  m1 179.85 39.6 180.15 40 12
+pin BON  m1 180.65 39.6 180.95 40 13
+pin AVDD m3 0 38.2 2 40 14
+pin AVSS m3 1.0 -0.9 3.0 0.9 15
 
 save ota1
 writeall force

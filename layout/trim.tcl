@@ -81,7 +81,7 @@ proc tgate {x wn wp} {
 
 proc half {s} {
     global my
-    set hi [expr {$s eq "P" ? {T18 T14} : {T14 T18}}]
+    set hi [expr {$s eq "P" ? {T4 VREFN} : {VREFN T4}}]
 
     # ties of the switch rows
     foreach layer {psd li} { r $layer 0.9 4.415 83.9 4.585 }
@@ -95,7 +95,7 @@ proc half {s} {
         sq viali [expr {$cx + 14.2}] 8.9 0.085
     }
 
-    # top-plate switches: TOP to VCM in P1, TOP to SUM in P2
+    # top-plate switches: TOP to VCM in phase 1, TOP to SUM in phase 2
     tgate 2.0 0.84 1.68
     tgate 4.8 0.84 1.68
     foreach {g x} {1.65 0.5 4.45 6.3} { via v1 $g 6.68; hw m2 [expr {min($g, $x) - 0.16}] [expr {max($g, $x) + 0.16}] 6.68; via v1 $x 6.68 }
@@ -111,7 +111,7 @@ proc half {s} {
     stack 4.945 30.5 {v1 v2 v3}
     hw m4 4.745 77.7 30.5
 
-    # bit slices: TG_R (U to T16), TG_S (U to R), TG_H (R to T18 or T14), TG_L (R to T16)
+    # bit slices: TG_R (U to T2), TG_S (U to R), TG_H (R to T4 or VREFN), TG_L (R to T2)
     for {set k 0} {$k < 5} {incr k} {
         set cx [expr {8.5 + 15 * $k}]
         for {set j 0} {$j < 4} {incr j} { tgate [expr {$cx + 2.0 + 2.8 * $j}] 0.42 0.84 }
@@ -142,7 +142,7 @@ proc half {s} {
         foreach x {5.385 7.745 10.545} { via v1 [expr {$cx + $x}] 8.2 }
         hw m2 [expr {$cx + 5.225}] [expr {$cx + 10.705}] 8.2
 
-        # T16, T18 or T14, and U up to the capacitor
+        # T2, T4 or VREFN, and U up to the capacitor
         foreach {x y} {2.585 13.3 10.985 13.3} {
             r m1 [expr {$cx + $x - 0.115}] 10.34 [expr {$cx + $x + 0.115}] $y
             via v1 [expr {$cx + $x}] $y
@@ -164,17 +164,17 @@ proc half {s} {
         mim $x 15.7 $a
         r m4 [expr {$cx + 7.3}] [expr {15.5 + $a}] [expr {$cx + 7.7}] 30.7
     }
-    hw m2 76.5 [expr {[lindex $hi 1] eq "T18" ? 88.66 : 89.46}] 14.5
+    hw m2 76.5 [expr {[lindex $hi 1] eq "T4" ? 88.66 : 89.46}] 14.5
 
     # buses to the pin lines on the right
     foreach {y x} {5.4 85.3 6.0 84.5 11.9 86.9 12.5 86.1 13.3 87.7} {
         hw m2 9.0 [expr {$x + 0.16}] $y
         via v1 $x $y
     }
-    set t [expr {[lindex $hi 0] eq "T18" ? 88.5 : 89.3}]
+    set t [expr {[lindex $hi 0] eq "T4" ? 88.5 : 89.3}]
     hw m2 9.0 [expr {$t + 0.16}] 13.9
     via v1 $t 13.9
-    via v1 [expr {[lindex $hi 1] eq "T18" ? 88.5 : 89.3}] 14.5
+    via v1 [expr {[lindex $hi 1] eq "T4" ? 88.5 : 89.3}] 14.5
 
     net TOP$s m4 40 30.5
 }
@@ -198,25 +198,25 @@ foreach x {84.5 85.3 86.1 86.9 87.7 88.5 89.3} { vw m1 $x -31.5 14.69 }
 # are mirrored about the horizontal axis y = 0, P half above.
 #
 #   SUMP  m2 left edge  x 0, y +8.2        SUMN  m2 left edge  x 0, y -8.2
-#   P1    m1 bottom     x 0.5              P1B   m1 bottom     x 3.5
-#   VCM   m1 bottom     x 2.585            P2    m1 bottom     x 6.3
+#   BT1   m1 bottom     x 0.5              P1B   m1 bottom     x 3.5
+#   VCM   m1 bottom     x 2.585            BT2   m1 bottom     x 6.3
 #   P2B   m1 bottom     x 7.2              TRIMk m1 bottom     x 9.0 + 15 k
 #   P1D   m1 bottom     x 84.5             P2D   m1 bottom     x 85.3
 #   P1DB  m1 bottom     x 86.1             P2DB  m1 bottom     x 86.9
-#   T16   m1 bottom     x 87.7             T18   m1 bottom     x 88.5
-#   T14   m1 bottom     x 89.3
+#   T2    m1 bottom     x 87.7             T4    m1 bottom     x 88.5
+#   VREFN m1 bottom     x 89.3
 #   AVDD  m3 rail       y 2.9 to 3.7, x 0 to 90
 #   AVSS  m3 rail       y -3.7 to -2.9, x 0 to 90
 #
 # Every bottom pin is a 0.3 um wide m1 line ending on the edge y = -31.5.
-# P1, P1B, P2 and P2B run the full height and also end on the top edge y = 31.5.
+# BT1, P1B, BT2 and P2B run the full height and also end on the top edge y = 31.5.
 
 pin SUMP m2 0 8.05 0.4 8.35 1
 pin SUMN m2 0 -8.35 0.4 -8.05 2
 pin VCM  m1 2.47 -31.5 2.7 -31.1 3
 set index 4
-foreach {name x} {T14 89.3 T16 87.7 T18 88.5 TRIM0 9.0 TRIM1 24.0 TRIM2 39.0 TRIM3 54.0 TRIM4 69.0 \
-                  P1 0.5 P1B 3.5 P1D 84.5 P1DB 86.1 P2 6.3 P2B 7.2 P2D 85.3 P2DB 86.9} {
+foreach {name x} {VREFN 89.3 T2 87.7 T4 88.5 TRIM0 9.0 TRIM1 24.0 TRIM2 39.0 TRIM3 54.0 TRIM4 69.0 \
+                  BT1 0.5 P1B 3.5 P1D 84.5 P1DB 86.1 BT2 6.3 P2B 7.2 P2D 85.3 P2DB 86.9} {
     pin $name m1 [expr {$x - 0.15}] -31.5 [expr {$x + 0.15}] -31.1 $index
     incr index
 }

@@ -21,8 +21,8 @@ def mean_error_pct(volts, applied, settle=SETTLE, full_scale=FULL_SCALE):
 # Ladder taps at the strobes
 # ------------------------------------------------------------------------------
 UNITS = 32
-TAPS = {9: "v(xdut.xquant.t9)", 11: "v(xdut.xquant.t11)", 13: "v(xdut.xquant.t13)", 14: "v(xdut.t14)",
-        15: "v(xdut.xquant.t15)", 16: "v(xdut.t16)", 17: "v(xdut.xquant.t17)", 18: "v(xdut.t18)",
+TAPS = {2: "v(xdut.t2)", 4: "v(xdut.t4)", 9: "v(xdut.xquant.t9)", 11: "v(xdut.xquant.t11)",
+        13: "v(xdut.xquant.t13)", 15: "v(xdut.xquant.t15)", 17: "v(xdut.xquant.t17)",
         19: "v(xdut.xquant.t19)", 21: "v(xdut.xquant.t21)", 23: "v(xdut.xquant.t23)"}
 
 

@@ -59,7 +59,7 @@ def run():
     # transient, and takes the same cycles from the same reset.
     values, _, _ = common.loop_parameters(run, temp, seed, noise=False)
     program = common.build(run, values)
-    codes, _ = params.simulate_model(program, run["dir"], "model_dc", CYCLES, dc=level, reset_cycles=1)
+    codes, _ = params.simulate_model(program, run["dir"], "model_dc", CYCLES, check=False, dc=level, reset_cycles=1)
     model = dac_volts(codes)
     difference = (np.mean(model[SETTLE:]) - np.mean(transistors[SETTLE:])) / FULL_SCALE * 100
     model_error = round(mean_error_pct(model, level), 6)

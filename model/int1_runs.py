@@ -9,6 +9,7 @@ import numpy as np
 from measure.bitstream import main
 from measure.waves import MeasureError, column, figure, read_table, sample
 
+from . import params
 from .ngspice import ROOT, context, simulate
 
 DC_BENCH     = os.path.join(ROOT, "benches", "model_int1_dc.sp")
@@ -34,6 +35,12 @@ SUPPLY_RAMP = 100e-9
 HOLD_AT     = HALF - 20e-9
 VX_AT       = PERIOD - 2e-9
 
+# The nulled levels take each input at the cycle's clock edge and read the
+# output 2 ns before it, late in phase 2, so that a new input reaches no step
+# that is read, and no cycle is spent while it is set.
+EARLY_INPUT_AT = 0.0
+END_AT         = -2e-9
+
 # Transient settings, checked against gear with a 1 ns step at reltol 1e-5 on
 # the offset, supply and level schedules. At tt and ss_hot, offsets, trim steps
 # and level steps agree within 0.3 uV, the supply sensitivity within 0.7 % and
@@ -50,6 +57,7 @@ OPTIONS = "method=trap klu"
 
 TRIM_BITS = 5
 SEL_BITS  = 8
+VREF      = params.VREF
 
 
 # ------------------------------------------------------------------------------
@@ -119,11 +127,11 @@ def pwl(name, plus, minus, values, offset, ramp=EDGE):
     return f"{name} {plus} {minus} pwl({text})"
 
 
-def sources(cycles):
+def sources(cycles, input_at=INPUT_AT):
     """AVDD, input, SEL and TRIM sources for the cycles, each changed at its own point of the cycle."""
     lines = [pwl("vavdd", "avdd", "0", [f"{{vdd + {cycle['avdd']:.6g}}}" for cycle in cycles], SUPPLY_AT, SUPPLY_RAMP)]
-    lines.append(pwl("vinp", "srcp", "0", [f"{VCM + cycle['vin'] / 2:.9g}" for cycle in cycles], INPUT_AT))
-    lines.append(pwl("vinn", "srcn", "0", [f"{VCM - cycle['vin'] / 2:.9g}" for cycle in cycles], INPUT_AT))
+    lines.append(pwl("vinp", "srcp", "0", [f"{VCM + cycle['vin'] / 2:.9g}" for cycle in cycles], input_at))
+    lines.append(pwl("vinn", "srcn", "0", [f"{VCM - cycle['vin'] / 2:.9g}" for cycle in cycles], input_at))
     for bit in range(SEL_BITS):
         levels = ["{vdd}" if sel_levels(cycle["sel"])[bit] else "0" for cycle in cycles]
         lines.append(pwl(f"vsel{bit}", f"sels{bit}", "0", levels, SEL_AT))
@@ -160,12 +168,14 @@ def steepest(time, vo, direction, window=2e-9):
     return float(np.max(rise * (1.0 if direction >= 0 else -1.0))) / window * 1e-6
 
 
-def cycles(run, schedule, temp=None, name="model_int1_cycles", state=None, step=STEP, reltol=RELTOL):
+def cycles(run, schedule, temp=None, name="model_int1_cycles", state=None, step=STEP, reltol=RELTOL, early=False):
     """Per-cycle figures of one int1 transient over the schedule.
 
     vo holds one value more than the schedule: vo[n] is the differential output
     read late in phase 1 of cycle n, before the cycle integrates, so
-    vo[n + 1] - vo[n] is the step of cycle n. vx[n] is the differential
+    vo[n + 1] - vo[n] is the step of cycle n. With early, each input is set at
+    its cycle's clock edge and vo[n] is read 2 ns before it, and clean marks
+    every step as free of the next cycle's changes. vx[n] is the differential
     summing-node voltage just before phase 2 of cycle n ends. slope[n] is the
     steepest rate of change of the output in the direction of the cycle's
     step, in V/us. The kick that the sampling capacitors give the output at
@@ -179,20 +189,33 @@ def cycles(run, schedule, temp=None, name="model_int1_cycles", state=None, step=
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if state is None:
         state = start_state(run, temp, f"{name}_state")
-    count = len(entries)
+    if early:
+        result = transient(run, CYCLES_BENCH, sources(entries, EARLY_INPUT_AT), len(entries), temp, name, state, step,
+                           reltol, END_AT)
+        result["clean"] = [True] * len(entries)
+    else:
+        result = transient(run, CYCLES_BENCH, sources(entries), len(entries), temp, name, state, step, reltol)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return result
+
+
+def transient(run, bench, source_lines, count, temp, name, state, step=STEP, reltol=RELTOL, read_at=HOLD_AT):
+    """Held outputs, summing-node errors and slopes of count cycles of an integrator deck, which
+    names its integrator xdut, driven by the given sources from the settled start. The outputs
+    are read at read_at from the start of each cycle and of the one after the last."""
     stop = start(count) + HALF
     data = os.path.join(run["dir"], f"{name}.txt")
     if os.path.exists(data):
         os.remove(data)
     start_values = [f".param cm0 = {state['cm']:.9g}", f".param cmc0 = {state['cmc']:.9g}"]
-    simulate(run, name, CYCLES_BENCH, temp=temp, lines=sources(entries) + control(name, stop, step, reltol),
+    simulate(run, name, bench, temp=temp, lines=list(source_lines) + control(name, stop, step, reltol),
              tail=start_values, minutes=60)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     table = read_table(data)
     time, vo = column(table, "time"), column(table, "vo")
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{name} stopped at {time[-1]:.4g} s, before {stop:.4g} s")
-    holds = sample(table, "vo", [start(index) + HOLD_AT for index in range(count + 1)])
+    holds = sample(table, "vo", [start(index) + read_at for index in range(count + 1)])
     ends = sample(table, "vx", [start(index) + VX_AT for index in range(count)])
     slopes = []
     for index in range(count):
@@ -200,9 +223,8 @@ def cycles(run, schedule, temp=None, name="model_int1_cycles", state=None, step=
         if np.count_nonzero(inside) < 3:
             raise MeasureError(f"cycle {index} of {name} has too few time points")
         slopes.append(steepest(time[inside], vo[inside], holds[index + 1] - holds[index]))
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     return {"vo": [float(value) for value in holds], "vx": [float(value) for value in ends],
-            "slope": slopes, "cpu": cpu, "cycles": count}
+            "slope": slopes, "cycles": count}
 
 
 # ------------------------------------------------------------------------------
@@ -279,6 +301,7 @@ def sensitivity(offset_high, offset_low, swing):
 LOW   = "00001111"
 HIGH  = "11110000"
 EMPTY = "00000000"
+FULL  = "11111111"
 
 TRIM_CODES = (1, 2, 4, 8, -16)
 TRIM_NAMES = ("1", "2", "4", "8", "sign")
@@ -337,48 +360,132 @@ def level_section():
     return [{"vin": -0.8, "sel": LOW}] + [cycle for level in LEVELS for cycle in held_pair(level)]
 
 
-# Each level is fed back by the DAC count of the same value, with the unit
-# sets rotated so that every unit takes its share, so the output stays put and
-# its step is the sampled charge's error alone. Large output steps would add
-# the integrator's own settling, which is not a sampling error. The first
-# cycle at a new level is left out, because at ss_cold the input switches
-# carry a few percent of the previous level into it, which a band-limited
-# input never asks for.
-NULL_LEVELS   = (-0.8, -0.4, 0.0, 0.4, 0.8)
-NULL_PATTERNS = {-0.8: [EMPTY, EMPTY],
-                 -0.4: ["00000011", "00001100", "00110000", "11000000"],
-                 0.0:  [LOW, HIGH],
-                 0.4:  ["11111100", "11110011", "11001111", "00111111"],
-                 0.8:  ["11111111", "11111111"]}
+# Each of the nine levels is sampled with the DAC at its zero code, in pairs
+# of 11110000 after 00001111 and 00001111 after 11110000, so that the pair
+# holds every unit once and every unit's previous reference once each way.
+# The units' own errors and their memories then cancel in the pair's mean.
+# With each level fed back by the code of its own value, the steps at tt lay
+# 110 to 230 uV apart from one set of units to another, mostly from the memory
+# of the units on SEL4 to SEL7, which the model would read as sampling
+# error. The first cycle at a new level is left out, because at
+# ss_cold the input switches carry a few percent of the previous level into
+# it, which a band-limited input never asks for. The levels alternate in sign,
+# so that the held output stays within +-1 V.
+NULL_LEVELS = tuple(round(0.2 * k, 1) for k in range(-4, 5))
+NULL_ORDER  = (-0.8, 0.8, -0.6, 0.6, -0.4, 0.4, -0.2, 0.2, 0.0)
+
+# The cycle left out puts all units on one reference, and the cycle after it,
+# on one of the pair's codes, is counted against the pair's cycle on the same
+# code. Their previous references differ on SEL0 to SEL3 or on SEL4 to SEL7
+# alone, so each level gives the memory of one half of the units, and the
+# halves alternate along the levels. At tt the units on SEL4 to SEL7 keep
+# about -0.06 % of their previous reference and the others under 0.01 %, so
+# neither half stands for the array. The first code at +0.8 V steps the output by about +0.8 V, which
+# gives the slew rate as well.
+MEMORY_PLAN = {-0.8: (EMPTY, HIGH), -0.6: (FULL, HIGH), -0.4: (FULL, LOW), -0.2: (FULL, HIGH), 0.0: (FULL, LOW),
+               0.2: (EMPTY, LOW), 0.4: (EMPTY, HIGH), 0.6: (EMPTY, LOW), 0.8: (EMPTY, HIGH)}
+HALVES = {"sel0_3": [1, 1, 1, 1, 0, 0, 0, 0], "sel4_7": [0, 0, 0, 0, 1, 1, 1, 1]}
+
+# the settling cycle's code, which takes the held output to about +0.2 V
+SETTLE_CODE = "00000011"
+
+
+def level_code(level):
+    """The SEL code whose DAC level is the given one, its units counted from SEL0."""
+    units = int(round((float(level) / VREF + 1) * SEL_BITS / 2))
+    if not 0 <= units <= SEL_BITS or abs(VREF * (2 * units / SEL_BITS - 1) - level) > 1e-9:
+        raise MeasureError(f"{level} V is not a level of the DAC")
+    return "0" * (SEL_BITS - units) + "1" * units
 
 
 def null_section():
-    """Each level's rotation after a cycle that takes up the new input, and one more cycle
-    at each level but the last while the next input is set. What follows the section must
-    keep the last level's input for a cycle, as the slew cycle does."""
-    cycles = []
-    for level in NULL_LEVELS:
-        patterns = NULL_PATTERNS[level]
-        trail = patterns[:1] if level != NULL_LEVELS[-1] else []
-        cycles += [{"vin": level, "sel": pattern} for pattern in patterns[-1:] + patterns + trail]
+    """A settling cycle, then each level of NULL_ORDER in turn: the cycle that takes up the new input,
+    the memory cycle and the pair. It runs with early inputs, which reach no counted step."""
+    cycles = [{"vin": 0.0, "sel": SETTLE_CODE}]
+    for level in NULL_ORDER:
+        first, memory = MEMORY_PLAN[level]
+        pair = [LOW, HIGH] if memory == HIGH else [HIGH, LOW]
+        cycles += [{"vin": level, "sel": code} for code in [first, memory] + pair]
     return cycles
 
 
 def null_cycles():
-    """The cycles of null_section whose steps count, level by level."""
-    chosen, first = [], 0
-    for level in NULL_LEVELS:
-        count = len(NULL_PATTERNS[level])
-        chosen.append(list(range(first + 1, first + 1 + count)))
-        first += count + 2
-    return chosen
+    """For each level of NULL_LEVELS, the counted cycles of null_section: the memory cycle, then the
+    pair. Also the index of the cycle that steps the output by about +0.8 V."""
+    found = {level: [2 + 4 * index, 3 + 4 * index, 4 + 4 * index] for index, level in enumerate(NULL_ORDER)}
+    return [found[level] for level in NULL_LEVELS], found[0.8][0] - 1
 
 
-def null_figures(null_part, slew_part):
-    """Mean output step (V) at each level, and the slew rate (V/us)."""
-    means = [float(np.mean(used(null_part, cycles, "the null steps"))) for cycles in null_cycles()]
-    slew = numbers(slew_part["slope"], "the slew cycle's slope")[0]
-    return {"levels": list(NULL_LEVELS), "steps": means, "slew": slew}
+def memory_half(previous, reference):
+    """The half of the units whose previous references differ between two codes, or a failure."""
+    differ = [int(a != b) for a, b in zip(sel_levels(previous), sel_levels(reference))]
+    for name, units in HALVES.items():
+        if differ == units:
+            return name
+    raise MeasureError(f"the codes {previous} and {reference} differ on units {differ}, not on one half")
+
+
+def sampled_inputs(part, indices, caps, table):
+    """The input that int1 sampled in each given cycle, in volts of an ideal Cs1, and the level of
+    the references that its bottom plates came from.
+
+    Each step is taken back to the charge of the cycle by ota1's virtual-ground
+    error at the held outputs before and after it, as the model adds it, and
+    the DAC's charge is taken out with each unit's own value. part holds
+    the section's steps, held outputs and codes.
+    """
+    units = numbers(caps.get("c1_netlist"), "the dac1 units", SEL_BITS)
+    ci1, cp1, ctrim = (float(caps[name]) for name in ("ci1", "cp1", "ctrim"))
+    cs1 = float(np.sum(units))
+    outputs, errors = (numbers(values, "the virtual-ground table", 3) for values in table)
+    steps = used(part, indices, "the null steps")
+    held = numbers(part.get("vo"), "the held outputs", max(indices) + 1)[list(indices)]
+    codes = part.get("sel")
+    if codes is None or len(codes) != len(part["steps"]):
+        raise MeasureError("the null steps come without their DAC codes")
+
+    def error(value):
+        return np.interp(value, outputs, errors) - np.interp(0.0, outputs, errors)
+
+    def signs(code):
+        return 2 * np.array(sel_levels(code)) - 1
+
+    inputs, previous = [], []
+    for index, step, before in zip(indices, steps, held):
+        if index == 0:
+            raise MeasureError("the first cycle of the section has no previous code")
+        after = before + step
+        charge = step - ((ci1 + cp1 + cs1 + ctrim) * error(after) - (ci1 + cp1) * error(before)) / ci1
+        inputs.append((charge * ci1 + VREF * float(np.dot(units, signs(codes[index])))) / cs1)
+        previous.append(VREF * float(np.dot(units, signs(codes[index - 1]))) / cs1)
+    return np.array(inputs), np.array(previous)
+
+
+def null_figures(null_part, caps, table):
+    """The sampled input (V) at each level with no memory in it, the memory eps of the whole array at
+    each level, that of each half where it was measured, and the slew rate (V/us).
+
+    Each half's memory is fitted over its levels, and the array's is their
+    mean. The pair's plates come from the zero code, so the pair's mean holds
+    the level's memory of that code, which is taken out with the array's eps.
+    """
+    chosen, slewing = null_cycles()
+    codes = null_part.get("sel")
+    found = [sampled_inputs(null_part, cycles, caps, table) for cycles in chosen]
+    halves = {name: ([], []) for name in HALVES}
+    for level, cycles, (inputs, previous) in zip(NULL_LEVELS, chosen, found):
+        if abs(previous[0] - previous[-1]) < 0.4:
+            raise MeasureError(f"the memory cycle at {level} V comes from nearly the pair's reference")
+        name = memory_half(codes[cycles[0] - 1], codes[cycles[-1] - 1])
+        halves[name][0].append(level)
+        halves[name][1].append(float((inputs[0] - inputs[-1]) / (previous[0] - previous[-1])))
+    fits = [np.polynomial.polynomial.Polynomial(params.memory_fit(*halves[name])) for name in HALVES]
+    memory = [float(np.mean([fit(level) for fit in fits])) for level in NULL_LEVELS]
+    sampled = [float(np.mean(inputs[-2:]) - eps * (np.mean(previous[-2:]) - level))
+               for level, eps, (inputs, previous) in zip(NULL_LEVELS, memory, found)]
+    slew = numbers(null_part["slope"], "the slopes", slewing + 1)[slewing]
+    return {"levels": list(NULL_LEVELS), "sampled": sampled, "memory_levels": list(NULL_LEVELS), "memory": memory,
+            "halves": halves, "slew": float(slew)}
 
 
 def slew_section():
@@ -400,13 +507,16 @@ def settled(schedule):
 def split(sections, result):
     """Each section's steps, their clean flags, held outputs, errors and slopes, from one run over all of them."""
     schedule = [cycle for _, section in sections for cycle in section]
-    steps, clean = output_steps(result["vo"]), np.array(settled(schedule))
+    steps = output_steps(result["vo"])
+    clean = np.array(result["clean"] if "clean" in result else settled(schedule), dtype=bool)
+    codes = [entry["sel"] for entry in checked(schedule)]
     if steps.size != len(schedule):
         raise MeasureError(f"{steps.size} steps for a schedule of {len(schedule)} cycles")
     parts, first = {}, 0
     for label, section in sections:
         last = first + len(section)
         parts[label] = {"steps": steps[first:last], "clean": clean[first:last],
+                        "sel": codes[first:last],
                         "vo": numbers(result["vo"], "the held outputs")[first:last],
                         "vx": numbers(result["vx"], "the summing-node errors")[first:last],
                         "slope": numbers(result["slope"], "the slopes")[first:last]}
@@ -414,9 +524,9 @@ def split(sections, result):
     return parts
 
 
-def run_sections(run, sections, temp=None, name="model_int1_cycles", state=None):
+def run_sections(run, sections, temp=None, name="model_int1_cycles", state=None, early=False):
     """One transient over the sections in turn, split into its sections."""
-    result = cycles(run, [cycle for _, section in sections for cycle in section], temp, name, state)
+    result = cycles(run, [cycle for _, section in sections for cycle in section], temp, name, state, early=early)
     return split(sections, result), result
 
 
@@ -503,15 +613,24 @@ def monotonic(vo, vx):
     return [float(value) for value in vo], [float(value) for value in vx]
 
 
+# The table runs to 0.2 V inside the supply in 0.1 V steps, which reaches
+# ota1's swing at every corner. Each point costs about a quarter of a second
+# at tt, and at 0.1 V a straight line between points stays within 0.3 uV of
+# the 0.05 V table up to +-1 V.
+WIDE_SWEEP = [".param sweep_to = 'floor((vdd - 0.2) * 10 + 1e-6) / 10'",
+              ".param sweep_from = '-floor((vdd - 0.2) * 10 + 1e-6) / 10'",
+              ".param sweep_step = 0.1"]
+
+
 def vx_table(run, temp=None, name="model_int1_dc"):
-    """Differential output and differential summing-node voltage of int1 held in phase 2, swept over +-0.6 V,
-    and the settled start of the transients at the same temperature.
+    """Differential output and differential summing-node voltage of int1 held in phase 2, swept
+    to 0.2 V inside the supply, and the settled start of the transients at the same temperature.
 
     The summing-node difference is ota1's virtual-ground error with its offset,
     and falls as the output rises (OUTP - OUTN = -A (SUMP - SUMN)). A curve
     that does not fall at every point fails.
     """
-    vo, vx, state = sweep(run, temp, name)
+    vo, vx, state = sweep(run, temp, name, tail=WIDE_SWEEP)
     return monotonic(vo, vx), state
 
 
@@ -562,11 +681,12 @@ def linearity(run, temp=None, name="model_int1_linearity", state=None):
     return figures
 
 
-def sampled_levels(run, temp=None, name="model_int1_levels", state=None):
-    """Mean output step (V) at each input level (V) with the DAC balancing it, and the slew rate (V/us)."""
-    sections = [("settle", pair()), ("null", null_section()), ("slew", slew_section())]
-    parts, result = run_sections(run, sections, temp, name, state)
-    figures = null_figures(parts["null"], parts["slew"])
+def sampled_levels(run, caps, table, temp=None, name="model_int1_levels", state=None):
+    """The sampled input (V) at each nulled level, the tracking memory of the array and of each half of
+    the units, and the slew rate (V/us), from one transient. caps holds int1's capacitors with the extracted
+    dac1 units, and table ota1's virtual-ground error."""
+    parts, result = run_sections(run, [("null", null_section())], temp, name, state, early=True)
+    figures = null_figures(parts["null"], caps, table)
     figures.update(cycles=result["cycles"], cpu=result["cpu"])
     return figures
 

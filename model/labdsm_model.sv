@@ -23,6 +23,8 @@ module labdsm_model (
     localparam int UNITS  = 8;
     localparam int TABLE  = 64;
     localparam int POLES  = 9;
+    localparam int CHARGE = 5;
+    localparam int MEMORY = 2;
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real PI        = 3.14159265358979;
 
@@ -42,9 +44,12 @@ module labdsm_model (
     int  error_points;         // ota1 virtual-ground error table
     real error_out [TABLE];
     real error_in  [TABLE];
-    int  charge_points;        // int1 sampled charge table
-    real charge_in  [TABLE];
-    real charge_out [TABLE];
+    real charge_poly      [CHARGE];      // int1 sampled input, from the first order up
+    real memory_low_poly  [MEMORY + 1];  // memory eps(vin) of SEL0 to SEL3's units, from the constant up
+    real memory_high_poly [MEMORY + 1];  // memory eps(vin) of SEL4 to SEL7's units, from the constant up
+    real charge2_poly     [CHARGE + 1];  // int2 sampled input, from the constant term up
+    real swing1_low, swing1_high;        // int1 output clip levels, V diff
+    real swing2_low, swing2_high;        // int2 output clip levels, V diff
     real offset;               // input-referred offset at TRIM 0, V
     real trim_step [5];        // input-referred step of each TRIM bit, V
     real supply;               // input-referred AVDD sensitivity, V/V
@@ -69,11 +74,24 @@ module labdsm_model (
     real weight [POLES];
     real flicker_state [POLES];
 
+    // Box-Muller gives two independent draws from each pair of uniforms, and
+    // the second is kept for the next call, since the draws take about a
+    // third of a cycle's time.
+    real spare;
+    bit  spare_ready = 1'b0;
+
     function automatic real gaussian();
-        real u1, u2;
+        real u1, u2, radius;
+        if (spare_ready) begin
+            spare_ready = 1'b0;
+            return spare;
+        end
         u1 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
         u2 = ($unsigned($random(seed)) + 1.0) / 4294967297.0;
-        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
+        radius      = $sqrt(-2.0 * $ln(u1));
+        spare       = radius * $sin(2.0 * PI * u2);
+        spare_ready = 1'b1;
+        return radius * $cos(2.0 * PI * u2);
     endfunction
 
     // One-sided density of a first-order section x[n] = p x[n-1] + w[n], w of unit variance
@@ -122,6 +140,7 @@ module labdsm_model (
 
     real cs1;
     real zero_error;           // ota1's virtual-ground error at zero output
+    real error_pitch;          // mean spacing of the virtual-ground table
 
     initial begin
         #0;
@@ -133,25 +152,28 @@ module labdsm_model (
         sigma_thermal  = referral * thermal_density * $sqrt(PI / 2.0 * crossover);
         sigma_second   = $sqrt(4.0 * BOLTZMANN * kelvin / (c2[0] * UNITS));
         flicker_setup();
-        zero_error = ground_error_raw(0.0);
+        error_pitch = (error_out[error_points - 1] - error_out[0]) / (error_points - 1);
+        zero_error  = ground_error_raw(0.0);
     end
 
     // --------------------------------------------------------------------------
-    // Tables
+    // Tables and polynomials
     // --------------------------------------------------------------------------
-    // Both tables are straight lines between points, extended at the ends.
-    // The segment is found by bisection, since this runs several times a cycle.
+    // The virtual-ground table is straight lines between points, extended at
+    // the ends. Its points lie nearly evenly, so the segment is guessed from
+    // the mean spacing and then moved to the one that holds the output, since
+    // this runs several times a cycle.
     function automatic real ground_error_raw(real out);
-        int k, high, middle;
-        k    = 1;
-        high = error_points - 1;
-        while (k < high) begin
-            middle = (k + high) / 2;
-            if (out > error_out[middle])
-                k = middle + 1;
-            else
-                high = middle;
-        end
+        int k;
+        k = $rtoi((out - error_out[0]) / error_pitch) + 1;
+        if (k < 1)
+            k = 1;
+        if (k > error_points - 1)
+            k = error_points - 1;
+        while (k < error_points - 1 && out > error_out[k])
+            k++;
+        while (k > 1 && out < error_out[k - 1])
+            k--;
         return error_in[k - 1] + (error_in[k] - error_in[k - 1]) * (out - error_out[k - 1]) / (error_out[k] - error_out[k - 1]);
     endfunction
 
@@ -160,11 +182,36 @@ module labdsm_model (
         return ground_error_raw(out) - zero_error;
     endfunction
 
-    // sampled input, in volts of an ideal Cs1
+    // int1 sampled input, in volts of an ideal Cs1
     function automatic real sampled(real level);
-        int k;
-        for (k = 1; k < charge_points - 1 && level > charge_in[k]; k++);
-        return charge_out[k - 1] + (charge_out[k] - charge_out[k - 1]) * (level - charge_in[k - 1]) / (charge_in[k] - charge_in[k - 1]);
+        real total;
+        total = 0.0;
+        for (int k = CHARGE - 1; k >= 0; k--)
+            total = (total + charge_poly[k]) * level;
+        return total;
+    endfunction
+
+    // share of a bottom plate's previous reference left in its sample, for
+    // the units of SEL0 to SEL3 or of SEL4 to SEL7
+    function automatic real memory(real level, bit high_half);
+        real total;
+        total = 0.0;
+        for (int k = MEMORY; k >= 0; k--)
+            total = total * level + (high_half ? memory_high_poly[k] : memory_low_poly[k]);
+        return total;
+    endfunction
+
+    // int2 sampled input, in volts of an ideal Cs2
+    function automatic real sampled2(real level);
+        real total;
+        total = 0.0;
+        for (int k = CHARGE; k >= 0; k--)
+            total = total * level + charge2_poly[k];
+        return total;
+    endfunction
+
+    function automatic real clipped(real value, real low, real high);
+        return (value < low) ? low : (value > high) ? high : value;
     endfunction
 
     // --------------------------------------------------------------------------
@@ -189,7 +236,7 @@ module labdsm_model (
     // --------------------------------------------------------------------------
     real v1, v2;               // integrator outputs, V diff
     real held1;                // int1 output that Cs2 samples in phase 1
-    real sample_in;            // input sampled in phase 1, with its noise
+    real sample_unit [UNITS];  // input sampled by each dac1 unit in phase 1, with its noise
     real injected;             // trim, offset and supply, input-referred
 
     initial begin
@@ -198,14 +245,20 @@ module labdsm_model (
         therm = 8'd0;
     end
 
-    // strobe and sampling at the start of phase 1
+    // Strobe and sampling at the start of phase 1. Each bottom plate keeps a
+    // share of the reference that sel gave it in the last phase 2.
     always @(posedge clk) begin
+        real common, low_share, high_share;
         for (int k = 0; k < UNITS; k++)
             therm[k] <= (v2 > threshold[k]);
-        held1     = v1;
-        sample_in = sampled(vin);
+        held1      = v1;
+        common     = sampled(vin);
+        low_share  = memory(vin, 1'b0);
+        high_share = memory(vin, 1'b1);
         if (noise_on != 0)
-            sample_in += sigma_sampling * gaussian() + sigma_thermal * gaussian() + referral * flicker_sample();
+            common += sigma_sampling * gaussian() + sigma_thermal * gaussian() + referral * flicker_sample();
+        for (int k = 0; k < UNITS; k++)
+            sample_unit[k] = common + ((k < UNITS / 2) ? low_share : high_share) * ((sel[k] ? vref : -vref) - vin);
     end
 
     // DWA register on the fall of phase 1, as on the chip
@@ -220,7 +273,7 @@ module labdsm_model (
 
     // integration in phase 2, once sel has settled
     always @(negedge clk) begin
-        real charge, target, previous, trimmed, held_error;
+        real charge, target, previous, trimmed, held_error, input2;
         #5;
 
         trimmed = 0.0;
@@ -232,7 +285,7 @@ module labdsm_model (
         // int1 charge balance, C * V
         charge = cs1 * injected;
         for (int k = 0; k < UNITS; k++)
-            charge += c1[k] * (sample_in - (sel[k] ? vref : -vref));
+            charge += c1[k] * (sample_unit[k] - (sel[k] ? vref : -vref));
 
         // Ci1 (v1 - v1') = Q + (Ci1 + Cp + Cs1 + Ctrim) e(v1) - (Ci1 + Cp) e(v1'),
         // solved by iteration since e is small
@@ -241,16 +294,17 @@ module labdsm_model (
         target     = previous + charge / ci1;
         for (int pass = 0; pass < 4; pass++)
             target = previous + (charge + (ci1 + cp1 + cs1 + ctrim) * ground_error(target) - held_error) / ci1;
-        v1 = previous + settled(target - previous);
+        v1 = clipped(previous + settled(target - previous), swing1_low, swing1_high);
 
         // int2 with a finite-gain leak, the thermometer code on dac2
         charge = 0.0;
-        for (int k = 0; k < UNITS; k++) begin
-            charge += c2[k] * (held1 - (therm[k] ? vref : -vref));
-        end
+        input2 = sampled2(held1);
+        for (int k = 0; k < UNITS; k++)
+            charge += c2[k] * (input2 - (therm[k] ? vref : -vref));
         if (noise_on != 0)
             charge += c2[0] * UNITS * sigma_second * gaussian();
         v2 = (v2 * (1.0 + 1.0 / gain2) + charge / ci2) / (1.0 + (1.0 + c2[0] * UNITS / ci2) / gain2);
+        v2 = clipped(v2, swing2_low, swing2_high);
     end
 
 endmodule

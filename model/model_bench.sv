@@ -19,11 +19,17 @@ module model_bench;
 
     labdsm_model dut (.*);
 
-    // the DWA logic checked against its reference rotation on the loop's own codes
-    int dwa_failures;
+    // The DWA logic is checked against its reference rotation on the loop's
+    // own codes, unless +check=0 stops the checker's clock, since the check
+    // takes a quarter of a run's time.
+    int   dwa_failures;
+    bit   checking = 1'b1;
+    logic check_clk;
+
+    assign check_clk = clk & checking;
 
     dwa_check rotation (
-        .clk      (clk),
+        .clk      (check_clk),
         .rst_n    (rst_n),
         .dwa_en   (dwa_en),
         .therm    (therm),
@@ -36,9 +42,9 @@ module model_bench;
     // --------------------------------------------------------------------------
     // Stimulus from the command line
     // --------------------------------------------------------------------------
-    int    cycles, reset_cycles, enable, code, output_file;
+    int    cycles, reset_cycles, enable, code, output_file, trace_file;
     real   amplitude, frequency, level, ripple_amplitude, ripple_frequency, period, start;
-    string path;
+    string path, trace_path;
 
     function automatic real plus_real(string name, real fallback);
         real value;
@@ -64,6 +70,7 @@ module model_bench;
         reset_cycles     = plus_int("reset_cycles", 1);
         enable           = plus_int("dwa", 1);
         code             = plus_int("trim", 0);
+        checking         = (plus_int("check", 1) != 0);
         if (code < -16 || code > 15) begin
             $display("error: +trim must lie from -16 to 15");
             $fatal(1);
@@ -75,6 +82,16 @@ module model_bench;
         if (output_file == 0) begin
             $display("error: can't write %s", path);
             $fatal(1);
+        end
+
+        // both integrator outputs and sel of each cycle, where +trace=FILE is given
+        trace_file = 0;
+        if ($value$plusargs("trace=%s", trace_path)) begin
+            trace_file = $fopen(trace_path, "w");
+            if (trace_file == 0) begin
+                $display("error: can't write %s", trace_path);
+                $fatal(1);
+            end
         end
 
         // Reset is asserted just after time 0, so that its edge reaches every
@@ -97,10 +114,17 @@ module model_bench;
             clk    = 1'b0;
             #(0.35 * period);
             $fdisplay(output_file, "%0d", dout);
+            if (trace_file != 0)
+                $fdisplay(trace_file, "%.9e %.9e %0d", dut.v1, dut.v2, sel);
             #(0.15 * period);
         end
         $fclose(output_file);
-        $display("dwa_failures = %0d", dwa_failures);
+        if (trace_file != 0)
+            $fclose(trace_file);
+        if (checking)
+            $display("dwa_failures = %0d", dwa_failures);
+        else
+            $display("dwa_check = off");
         $finish;
     end
 

@@ -26,7 +26,7 @@ def run():
     yield figure("supply_sensitivity_uv_per_v", round(found["sensitivity"] * 1e6, 3))
     yield figure("int1_psrr_db", round(-20 * math.log10(max(abs(found["sensitivity"]), 1e-12)), 2))
 
-    codes, _ = params.simulate_model(program, run["dir"], "model_ripple", common.RECORD,
+    codes, _ = params.simulate_model(program, run["dir"], "model_ripple", common.RECORD, check=False,
                                   ripple=RIPPLE, ripple_frequency=common.RIPPLE_HZ)
     # model figure, dBFS against a sine of 0.8 V peak
     yield figure("spur_dbfs", round(spectrum.tone_dbfs(dac_volts(codes), params.FCLK, common.RIPPLE_HZ), 2))

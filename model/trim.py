@@ -51,7 +51,7 @@ def search(mean_of):
 
 def model_mean(program, folder, code):
     """The model's output mean (V) at one TRIM code, sinc3-decimated over the averaged cycles."""
-    codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, trim=code)
+    codes, _ = params.simulate_model(program, folder, f"trim{code:+d}", CYCLES, check=False, trim=code)
     return spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
 
 

@@ -13,12 +13,12 @@ xbias  IBIAS VBN AVDD AVSS bias
 xclock CLK P1 P1B P1D P1DB P2 P2B P2D P2DB AVDD AVSS clockgen
 
 * loop
-xint1  INP INN OUT1P OUT1N VCM VREFP VREFN T14 T16 T18
+xint1  INP INN OUT1P OUT1N VCM VREFP VREFN T2 T4
 +      SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB VBN AVDD AVSS int1
 xint2  OUT1P OUT1N OUT2P OUT2N VCM VREFP VREFN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7
 +      P1 P1B P1D P1DB P2 P2B P2D P2DB VBN AVDD AVSS int2
-xquant OUT2P OUT2N VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T14 T16 T18
+xquant OUT2P OUT2N VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T2 T4
 +      AVDD AVSS quantizer
 
 * ------------------------------------------------------------------------------

@@ -1,10 +1,10 @@
 * ==============================================================================
 * quantizer.sp    eight comparators on the reference ladder
 * ==============================================================================
-.subckt quantizer INP INN VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T14 T16 T18 AVDD AVSS
+.subckt quantizer INP INN VREFP VREFN P1 VBN TH0 TH1 TH2 TH3 TH4 TH5 TH6 TH7 T2 T4 AVDD AVSS
 
 * ladder
-xladder VREFP VREFN T9 T11 T13 T14 T15 T16 T17 T18 T19 T21 T23 AVSS ladder
+xladder VREFP VREFN T9 T11 T13 T15 T17 T19 T21 T23 T4 T2 AVSS ladder
 
 * comparators, threshold -0.35 V to +0.35 V differential, preamplifier tails from VBN
 *        INP INN REFP REFN CLK VBN OUT OUTB   AVDD AVSS

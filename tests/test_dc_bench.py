@@ -29,9 +29,9 @@ def test_rising_edges_fall_between_points():
 
 
 def test_tap_error_reads_the_kick_at_the_strobe():
-    error, tap = tap_error_mv(record({16: 0.4e-3}), "v(xdut.p1)", 0.5, 1.3, 1.8, 0.0)
+    error, tap = tap_error_mv(record({15: 0.4e-3}), "v(xdut.p1)", 0.5, 1.3, 1.8, 0.0)
     assert error == pytest.approx(0.4, abs=1e-9)
-    assert tap == 16
+    assert tap == 15
 
 
 @pytest.mark.parametrize("kicks, tap", [({9: -0.7e-3, 23: 0.2e-3}, 9), ({9: 0.2e-3, 23: -0.7e-3}, 23)])
@@ -51,7 +51,7 @@ def test_tap_error_fails_without_strobes_or_a_tap():
     table = record({})
     with pytest.raises(MeasureError):
         tap_error_mv(table, "v(xdut.p1)", 0.5, 1.3, 1.8, 1.0)
-    del table["v(xdut.t16)"]
+    del table["v(xdut.t2)"]
     with pytest.raises(MeasureError):
         tap_error_mv(table, "v(xdut.p1)", 0.5, 1.3, 1.8, 0.0)
 

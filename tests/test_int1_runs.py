@@ -235,21 +235,6 @@ def test_supply_pairs_that_end_the_run_need_no_cycle_after_them():
         runs.supply_figures(parts_of(sections)["supply"], 0.4995)
 
 
-def test_the_null_section_must_be_followed_at_its_last_level():
-    section = runs.null_section()
-    assert section[-1]["vin"] == runs.NULL_LEVELS[-1]
-    last = runs.null_cycles()[-1][-1]
-    assert last == len(section) - 1
-    steps = np.zeros(len(section) + 1)
-    kept = runs.split([("null", section), ("slew", runs.slew_section())],
-                      {"vo": held(steps), "vx": np.zeros(steps.size), "slope": np.zeros(steps.size)})
-    assert runs.null_figures(kept["null"], kept["slew"])["steps"] == pytest.approx([0.0] * len(runs.NULL_LEVELS))
-    moved = runs.split([("null", section), ("next", [{"vin": 0.0}])],
-                       {"vo": held(steps), "vx": np.zeros(steps.size), "slope": np.zeros(steps.size)})
-    with pytest.raises(MeasureError):
-        runs.null_figures(moved["null"], moved["next"])
-
-
 def test_a_run_whose_length_differs_from_the_schedule_fails():
     result = integrator([cycle for _, section in runs.SHARED for cycle in section])
     result["vo"] = result["vo"][:-1]
@@ -322,15 +307,154 @@ def test_the_slew_rate_leaves_out_the_kick_against_the_step():
     assert runs.steepest(time, vo, -1) == pytest.approx(150.0)
 
 
-def test_null_levels_feed_back_their_own_value_from_every_unit():
-    from model.int1_runs import NULL_LEVELS, NULL_PATTERNS, null_cycles, null_section, sel_levels, settled
+# ------------------------------------------------------------------------------
+# Nulled levels and tracking memory
+# ------------------------------------------------------------------------------
+UNITS = np.array([0.5231, 0.5226, 0.5229, 0.5219, 0.5233, 0.5224, 0.5228, 0.5222]) * 1e-12
+CAPS = {"c1_netlist": list(UNITS), "ci1": 8.36e-12, "cp1": 0.6e-12, "ctrim": 0.78e-12}
+TABLE = (list(np.round(np.arange(-1.0, 1.01, 0.1), 6)), list(30e-6 - np.round(np.arange(-1.0, 1.01, 0.1), 6) / 3300
+                                                               - 4e-5 * np.round(np.arange(-1.0, 1.01, 0.1), 6) ** 3))
 
-    section = null_section()
-    clean = settled(section)
-    for level, cycles in zip(NULL_LEVELS, null_cycles()):
-        # every counted cycle keeps its level and its step is free of the next change
-        assert all(section[index]["vin"] == level and clean[index] for index in cycles)
-        # each unit averages to level / 0.8 over the rotation, so unit mismatch cancels
-        signs = np.array([[2 * bit - 1 for bit in sel_levels(section[index]["sel"])] for index in cycles])
-        assert np.allclose(signs.mean(axis=0), level / 0.8)
-        assert len(cycles) == len(NULL_PATTERNS[level])
+
+def made_up_int1(schedule, sampled, eps, caps=CAPS, table=TABLE):
+    """Held outputs of a made-up int1 that follows the model's equations: each unit samples
+    sampled(vin) plus eps(vin) of its previous reference less the input, and ota1's
+    virtual-ground error enters as the model adds it. eps may give one value for each
+    unit, as an array."""
+    units = np.asarray(caps["c1_netlist"])
+    ci, cp, ct = caps["ci1"], caps["cp1"], caps["ctrim"]
+    cs = units.sum()
+
+    def error(value):
+        return np.interp(value, *table) - np.interp(0.0, *table)
+
+    vo, previous = [0.0], 2 * np.array(runs.sel_levels(runs.LOW)) - 1
+    for cycle in runs.checked(schedule):
+        signs = 2 * np.array(runs.sel_levels(cycle["sel"])) - 1
+        level = cycle["vin"]
+        plates = sampled(level) + eps(level) * (previous * 0.8 - level)
+        charge = float(np.dot(units, plates - signs * 0.8))
+        start = vo[-1]
+        target = start + charge / ci
+        for _ in range(30):
+            target = start + (charge + (ci + cp + cs + ct) * error(target) - (ci + cp) * error(start)) / ci
+        vo.append(target)
+        previous = signs
+    count = len(schedule)
+    return {"vo": vo, "vx": [0.0] * count, "slope": [30.0] * count, "clean": [True] * count}
+
+
+def test_null_levels_pair_the_zero_code_and_count_clean_cycles():
+    section = runs.null_section()
+    chosen, slewing = runs.null_cycles()
+    assert len(chosen) == len(runs.NULL_LEVELS) == 9
+    halves = []
+    for level, cycles in zip(runs.NULL_LEVELS, chosen):
+        # each counted cycle and the one before it hold the level, so no input change reaches it
+        assert all(section[index]["vin"] == section[index - 1]["vin"] == level for index in cycles)
+        # the pair: 11110000 after 00001111 and 00001111 after 11110000, in either order
+        pair = [(section[index - 1]["sel"], section[index]["sel"]) for index in cycles[-2:]]
+        assert sorted(pair) == [(runs.LOW, runs.HIGH), (runs.HIGH, runs.LOW)]
+        # the memory cycle is on the code of the pair's last cycle, after all units on one reference
+        assert section[cycles[0]]["sel"] == section[cycles[-1]]["sel"]
+        assert section[cycles[0] - 1]["sel"] in (runs.EMPTY, runs.FULL)
+        halves.append(runs.memory_half(section[cycles[0] - 1]["sel"], section[cycles[-1] - 1]["sel"]))
+    # the halves alternate along the levels
+    assert halves == ["sel0_3", "sel4_7"] * 4 + ["sel0_3"]
+    # the slew cycle takes up +0.8 V on the empty code
+    assert section[slewing] == {"vin": 0.8, "sel": runs.EMPTY}
+
+
+def test_the_null_section_keeps_the_output_within_a_volt():
+    # steps of a1 (vin - dac) from zero
+    output, outputs = 0.0, []
+    for cycle in runs.null_section():
+        output += 0.5 * (cycle["vin"] - 0.8 * (2 * runs.sel_levels(cycle["sel"]).count(1) / 8 - 1))
+        outputs.append(output)
+    assert max(abs(value) for value in outputs) <= 1.0 + 1e-9
+
+
+def test_a_memory_half_must_be_one_half():
+    assert runs.memory_half(runs.EMPTY, runs.LOW) == "sel0_3"
+    assert runs.memory_half(runs.FULL, runs.LOW) == "sel4_7"
+    with pytest.raises(MeasureError):
+        runs.memory_half(runs.FULL, runs.EMPTY)
+
+
+def test_level_codes_count_units_from_sel0():
+    assert runs.level_code(-0.8) == runs.EMPTY
+    assert runs.level_code(-0.6) == "00000001"
+    assert runs.level_code(0.0) == runs.LOW
+    assert runs.level_code(0.8) == "11111111"
+    for bad in (0.1, 1.0, -1.0):
+        with pytest.raises(MeasureError):
+            runs.level_code(bad)
+
+
+def test_null_figures_give_back_the_sampled_input_and_its_memory():
+    def sampled(v):
+        return -350e-6 + v + 40e-6 * v ** 2 - 3e-5 * v ** 3
+
+    # SEL4 to SEL7 remember three times what SEL0 to SEL3 do
+    def eps(v):
+        share = 1e-3 - 0.5e-3 * v + 1e-3 * v ** 2
+        return share * np.array([0.5] * 4 + [1.5] * 4)
+
+    section = runs.null_section()
+    parts = runs.split([("null", section)], made_up_int1(section, sampled, eps))
+    figures = runs.null_figures(parts["null"], CAPS, TABLE)
+    assert figures["levels"] == list(runs.NULL_LEVELS)
+    assert figures["sampled"] == pytest.approx([sampled(v) for v in runs.NULL_LEVELS], abs=1e-7)
+    assert figures["memory"] == pytest.approx([eps(v).mean() for v in runs.NULL_LEVELS], abs=2e-7)
+    low_levels, low = figures["halves"]["sel0_3"]
+    high_levels, high = figures["halves"]["sel4_7"]
+    assert low_levels == [-0.8, -0.4, 0.0, 0.4, 0.8] and high_levels == [-0.6, -0.2, 0.2, 0.6]
+    assert low == pytest.approx([eps(v)[0] for v in low_levels], abs=2e-7)
+    assert high == pytest.approx([eps(v)[7] for v in high_levels], abs=2e-7)
+    assert figures["slew"] == 30.0
+
+
+def test_null_figures_need_the_virtual_ground_but_not_the_units():
+    # Without ota1's error the output levels of the counted cycles, which
+    # differ by up to 2 V, would read as tens of microvolts of sampling error.
+    def sampled(v):
+        return v
+
+    def eps(v):
+        return 1e-3
+
+    section = runs.null_section()
+    parts = runs.split([("null", section)], made_up_int1(section, sampled, eps))
+    flat = (TABLE[0], [0.0] * len(TABLE[0]))
+    wrong = runs.null_figures(parts["null"], CAPS, flat)
+    assert max(abs(value - level) for value, level in zip(wrong["sampled"], runs.NULL_LEVELS)) > 10e-6
+    # the pairs cancel unit errors of 0.1 %, which the figures are not told of
+    equal = dict(CAPS, c1_netlist=[float(np.mean(UNITS))] * 8)
+    found = runs.null_figures(parts["null"], equal, TABLE)
+    assert found["sampled"] == pytest.approx(list(runs.NULL_LEVELS), abs=1e-7)
+    assert found["memory"] == pytest.approx([1e-3] * 9, abs=5e-7)
+
+
+def test_null_figures_fail_on_a_short_or_moved_run():
+    section = runs.null_section()
+    result = made_up_int1(section, lambda v: v, lambda v: 0.0)
+    with pytest.raises(MeasureError):
+        runs.split([("null", section)], dict(result, vo=result["vo"][:-1]))
+    moved = dict(result, clean=[True] * (len(section) - 1) + [False])
+    with pytest.raises(MeasureError):
+        runs.null_figures(runs.split([("null", section)], moved)["null"], CAPS, TABLE)
+    parts = runs.split([("null", section)], result)
+    with pytest.raises(MeasureError):
+        runs.null_figures(dict(parts["null"], sel=None), CAPS, TABLE)
+    with pytest.raises(MeasureError):
+        runs.null_figures(parts["null"], dict(CAPS, c1_netlist=list(UNITS[:7])), TABLE)
+
+
+def test_early_inputs_change_after_the_read_that_ends_the_step_before():
+    lines = runs.sources(runs.checked([{"vin": 0.0}, {"vin": 0.4}]), runs.EARLY_INPUT_AT)
+    inputs = next(line for line in lines if line.startswith("vinp "))
+    times = [float(word) for word in inputs[inputs.index("(") + 1:-1].split()[0::2]]
+    assert times[1] == pytest.approx(runs.start(1))
+    # the read 2 ns before the edge comes before the change, late in the phase 2 that ends the step
+    assert runs.END_AT < runs.EARLY_INPUT_AT
+    assert runs.PERIOD + runs.END_AT > runs.HALF

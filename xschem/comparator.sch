@@ -657,3 +657,21 @@ C {lab_pin.sym} -1020 40 0 0 {name=l49 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -980 10 0 1 {name=l50 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 620 -90 0 0 {name=l51 sig_type=std_logic lab=QB}
 C {lab_pin.sym} 1380 -90 0 1 {name=l52 sig_type=std_logic lab=Q}
+T {290 fF to AVDD holds the output
+when the latch resets above it} -860 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -880 -330 0 0 {name=CHOLDP
+model=cap_mim_m3_1
+W=12
+L=12
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} -880 -360 0 1 {name=l90 sig_type=std_logic lab=OP}
+C {lab_pin.sym} -880 -300 0 1 {name=l91 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1300 -330 0 0 {name=CHOLDN
+model=cap_mim_m3_1
+W=12
+L=12
+MF=1
+spiceprefix=X}
+C {lab_pin.sym} -1300 -360 0 1 {name=l92 sig_type=std_logic lab=ON}
+C {lab_pin.sym} -1300 -300 0 1 {name=l93 sig_type=std_logic lab=AVDD}

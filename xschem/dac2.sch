@@ -8,6 +8,8 @@ T {dac2: second-integrator sampling DAC, 8 + 8 units of 100 fF per side} -420 -3
 T {Cs2 = Ci2 = 8 x 100 fF per side, so a2 = 1.} -420 -250 0 0 0.3 0.3 {}
 T {Minimum-width bottom-plate gates (0.42 / 0.84 um) are ample for 100 fF units.} -420 -215 0 0 0.3 0.3 {}
 T {Top-plate gates are twice as wide, 0.84 / 1.68 um.} -420 -180 0 0 0.3 0.3 {}
+T {The NMOS gates that pass the input or VCM come from bootstrap cells (BSP, BSN, BT1, BT2), since a plain} -420 -145 0 0 0.3 0.3 {}
+T {gate at mid-rail is nearly off in the slow corner at 1.62 V and -40 C. The reference gates keep P2D.} -420 -115 0 0 0.3 0.3 {}
 T {P half} 560 -120 0 0 0.4 0.4 {}
 T {N half, mirror of the P half} 5400 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 0 120 0 1 {name=p1 lab=INP}
@@ -20,14 +22,15 @@ C {iopin.sym} -360 560 0 1 {name=p7 lab=VCM}
 C {iopin.sym} -360 600 0 1 {name=p8 lab=VREFP}
 C {iopin.sym} -360 640 0 1 {name=p9 lab=VREFN}
 C {ipin.sym} 2780 650 0 0 {name=p10 lab=TH[0..7]}
-C {ipin.sym} -360 720 0 0 {name=p11 lab=P1}
+C {ipin.sym} -360 720 0 0 {name=p11 lab=BT1}
 C {ipin.sym} -360 760 0 0 {name=p12 lab=P1B}
-C {ipin.sym} -360 800 0 0 {name=p13 lab=P1D}
+C {ipin.sym} -360 800 0 0 {name=p13 lab=BSP}
 C {ipin.sym} -360 840 0 0 {name=p14 lab=P1DB}
-C {ipin.sym} -360 880 0 0 {name=p15 lab=P2}
+C {ipin.sym} -360 880 0 0 {name=p15 lab=BT2}
 C {ipin.sym} -360 920 0 0 {name=p16 lab=P2B}
 C {ipin.sym} -360 960 0 0 {name=p17 lab=P2D}
 C {ipin.sym} -360 1000 0 0 {name=p18 lab=P2DB}
+C {ipin.sym} -360 1040 0 0 {name=p21 lab=BSN}
 C {iopin.sym} -360 1080 0 1 {name=p19 lab=AVDD}
 C {iopin.sym} -360 1120 0 1 {name=p20 lab=AVSS}
 
@@ -68,7 +71,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 180 60 0 0 {name=l1 sig_type=std_logic lab=P1D}
+C {lab_pin.sym} 180 60 0 0 {name=l1 sig_type=std_logic lab=BSP}
 C {lab_pin.sym} 480 60 0 0 {name=l2 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 320 60 0 1 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 620 60 0 1 {name=l4 sig_type=std_logic lab=AVDD}
@@ -254,7 +257,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1580 60 0 0 {name=l22 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1580 60 0 0 {name=l22 sig_type=std_logic lab=BT1}
 C {lab_pin.sym} 1880 60 0 0 {name=l23 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 1720 60 0 1 {name=l24 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2020 60 0 1 {name=l25 sig_type=std_logic lab=AVDD}
@@ -307,7 +310,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2300 60 0 0 {name=l28 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 2300 60 0 0 {name=l28 sig_type=std_logic lab=BT2}
 C {lab_pin.sym} 2600 60 0 0 {name=l29 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 2440 60 0 1 {name=l30 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2740 60 0 1 {name=l31 sig_type=std_logic lab=AVDD}
@@ -404,7 +407,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 4300 60 0 1 {name=l36 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 4300 60 0 1 {name=l36 sig_type=std_logic lab=BT2}
 C {lab_pin.sym} 4000 60 0 1 {name=l37 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 4160 60 0 0 {name=l38 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3860 60 0 0 {name=l39 sig_type=std_logic lab=AVDD}
@@ -454,7 +457,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 5020 60 0 1 {name=l41 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 5020 60 0 1 {name=l41 sig_type=std_logic lab=BT1}
 C {lab_pin.sym} 4720 60 0 1 {name=l42 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 4880 60 0 0 {name=l43 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 4580 60 0 0 {name=l44 sig_type=std_logic lab=AVDD}
@@ -549,7 +552,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 6420 60 0 1 {name=l52 sig_type=std_logic lab=P1D}
+C {lab_pin.sym} 6420 60 0 1 {name=l52 sig_type=std_logic lab=BSN}
 C {lab_pin.sym} 6120 60 0 1 {name=l53 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 6280 60 0 0 {name=l54 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 5980 60 0 0 {name=l55 sig_type=std_logic lab=AVDD}

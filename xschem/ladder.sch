@@ -10,6 +10,7 @@ T {1.0 pF at the low cap corner. The comparator
 reference pairs kick the taps at the strobe,
 1 pF holds that to a few mV and still
 settles in the reset phase.} 380 320 0 0 0.2 0.2 {}
+T {T2 and T4 feed the trim, away from the thresholds.} 380 400 0 0 0.2 0.2 {}
 N 0 -1070 300 -1070 {lab=T23}
 N 0 -1010 0 -990 {lab=T22}
 N 0 -930 0 -910 {lab=T21}
@@ -18,15 +19,12 @@ N 0 -850 0 -830 {lab=T20}
 N 0 -770 0 -750 {lab=T19}
 N 0 -760 300 -760 {lab=T19}
 N 0 -690 0 -670 {lab=T18}
-N 0 -680 300 -680 {lab=T18}
 N 0 -610 0 -590 {lab=T17}
 N 0 -600 300 -600 {lab=T17}
 N 0 -530 0 -510 {lab=T16}
-N 0 -520 300 -520 {lab=T16}
 N 0 -450 0 -430 {lab=T15}
 N 0 -440 300 -440 {lab=T15}
 N 0 -370 0 -350 {lab=T14}
-N 0 -360 300 -360 {lab=T14}
 N 0 -290 0 -270 {lab=T13}
 N 0 -280 300 -280 {lab=T13}
 N 0 -210 0 -190 {lab=T12}
@@ -40,14 +38,13 @@ C {ipin.sym} -60 220 0 0 {name=p2 lab=VREFN}
 C {opin.sym} 300 30 0 0 {name=p3 lab=T9}
 C {opin.sym} 300 -120 0 0 {name=p4 lab=T11}
 C {opin.sym} 300 -280 0 0 {name=p5 lab=T13}
-C {opin.sym} 300 -360 0 0 {name=p6 lab=T14}
 C {opin.sym} 300 -440 0 0 {name=p7 lab=T15}
-C {opin.sym} 300 -520 0 0 {name=p8 lab=T16}
 C {opin.sym} 300 -600 0 0 {name=p9 lab=T17}
-C {opin.sym} 300 -680 0 0 {name=p10 lab=T18}
 C {opin.sym} 300 -760 0 0 {name=p11 lab=T19}
 C {opin.sym} 300 -920 0 0 {name=p12 lab=T21}
 C {opin.sym} 300 -1070 0 0 {name=p13 lab=T23}
+C {opin.sym} 300 110 0 0 {name=p15 lab=T4}
+C {opin.sym} 300 190 0 0 {name=p16 lab=T2}
 C {iopin.sym} -60 300 0 1 {name=p14 lab=AVSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -1160 0 0 {name=R[32:24]
 W=1.41
@@ -169,10 +166,10 @@ mult=1}
 C {lab_pin.sym} 0 90 0 0 {name=l22 sig_type=std_logic lab=T9,T8,T7,T6,T5,T4,T3,T2,T1}
 C {lab_pin.sym} 0 150 0 0 {name=l23 sig_type=std_logic lab=T8,T7,T6,T5,T4,T3,T2,T1,VREFN}
 C {lab_pin.sym} -20 120 0 0 {name=l24 sig_type=std_logic lab=AVSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 270 0 0 {name=C23,C21,C19,C18,C17,C16,C15,C14,C13,C11,C9
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 270 0 0 {name=C23,C21,C19,C17,C15,C13,C11,C9,C4,C2
 model=cap_mim_m3_1
 W=24
 L=24
 MF=1
 spiceprefix=X}
-C {lab_pin.sym} 500 240 0 0 {name=l25 sig_type=std_logic lab=T23,T21,T19,T18,T17,T16,T15,T14,T13,T11,T9}
+C {lab_pin.sym} 500 240 0 0 {name=l25 sig_type=std_logic lab=T23,T21,T19,T17,T15,T13,T11,T9,T4,T2}

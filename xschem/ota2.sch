@@ -7,6 +7,7 @@ E {}
 T {ota2: second-integrator OTA} -900 -640 0 0 0.4 0.4 {}
 T {Two-stage Miller OTA with switched-capacitor CMFB, the ota1 topology at about a third of its current} -900 -590 0 0 0.25 0.25 {}
 T {Mirror ratios are against the 10 uA bias diode, W 4 at L 1.} -900 -550 0 0 0.2 0.2 {}
+T {The CMFB NMOS gates on VCM and on the outputs are bootstrapped (BT1, BOP, BON).} -900 -520 0 0 0.2 0.2 {}
 T {gate on the stage-one common mode,
 L 0.5 for headroom at ss_cold} 30 -400 0 0 0.2 0.2 {}
 T {lvt for headroom at ss_cold,
@@ -110,6 +111,9 @@ C {ipin.sym} -900 40 0 0 {name=p7 lab=P1}
 C {ipin.sym} -900 80 0 0 {name=p8 lab=P1B}
 C {ipin.sym} -900 120 0 0 {name=p9 lab=P2}
 C {ipin.sym} -900 160 0 0 {name=p10 lab=P2B}
+C {ipin.sym} -900 200 0 0 {name=p13 lab=BT1}
+C {ipin.sym} -900 240 0 0 {name=p14 lab=BOP}
+C {ipin.sym} -900 280 0 0 {name=p15 lab=BON}
 C {iopin.sym} -900 -440 0 1 {name=p11 lab=AVDD}
 C {iopin.sym} -900 440 0 1 {name=p12 lab=AVSS}
 C {capa.sym} -820 20 0 0 {name=CVBN
@@ -371,7 +375,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 960 -240 0 1 {name=l38 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 1040 -240 0 0 {name=l39 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 1040 -240 0 0 {name=l39 sig_type=std_logic lab=BT1}
 C {sky130_fd_pr/pfet3_01v8.sym} 1380 -240 0 1 {name=S1BPp
 L=0.15
 W=0.84
@@ -435,7 +439,7 @@ mult=1
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 960 -60 0 1 {name=l42 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 1040 -60 0 0 {name=l43 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1040 -60 0 0 {name=l43 sig_type=std_logic lab=BOP}
 C {sky130_fd_pr/pfet3_01v8.sym} 1380 -60 2 0 {name=S2BPp
 L=0.15
 W=0.84
@@ -530,7 +534,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2360 -240 0 1 {name=l48 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 2360 -240 0 1 {name=l48 sig_type=std_logic lab=BT1}
 C {lab_pin.sym} 2440 -240 0 0 {name=l49 sig_type=std_logic lab=P1B}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1900 -60 0 1 {name=S2BNn
 L=0.15
@@ -594,5 +598,5 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2360 -60 0 1 {name=l52 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 2360 -60 0 1 {name=l52 sig_type=std_logic lab=BON}
 C {lab_pin.sym} 2440 -60 0 0 {name=l53 sig_type=std_logic lab=P2B}

@@ -6,22 +6,24 @@ S {}
 E {}
 T {trim: signed 5-bit offset injector, 0.6 mV per step at the input} -420 -360 0 0 0.5 0.5 {}
 T {One step moves 24 fF by 50 mV per side, which is 0.6 mV at the input against Cs1 = 4 pF.} -420 -290 0 0 0.3 0.3 {}
-T {A set bit holds its unit's bottom plate at the outer tap in phase 1 and returns it to T16 in phase 2,} -420 -255 0 0 0.3 0.3 {}
+T {A set bit holds its unit's bottom plate at the outer tap in phase 1 and returns it to T2 in phase 2,} -420 -255 0 0 0.3 0.3 {}
 T {so a positive code raises the output. Bit 4 is the sign, and its unit uses the opposite outer tap.} -420 -225 0 0 0.3 0.3 {}
+T {The taps sit at the foot of the ladder (VREFN, T2, T4 at 0.5, 0.55 and 0.6 V), where the transmission gates} -420 -190 0 0 0.3 0.3 {}
+T {conduct at every corner, and away from the comparators' thresholds. Top-plate NMOS gates are bootstrapped.} -420 -160 0 0 0.3 0.3 {}
 T {P half} 560 -120 0 0 0.4 0.4 {}
 T {N half, mirror of the P half} 6000 -120 0 0 0.4 0.4 {}
 C {iopin.sym} 3420 120 0 0 {name=p1 lab=SUMP}
 C {iopin.sym} 3780 120 0 1 {name=p2 lab=SUMN}
 C {iopin.sym} -360 560 0 1 {name=p3 lab=VCM}
-C {iopin.sym} -360 600 0 1 {name=p4 lab=T14}
-C {iopin.sym} -360 640 0 1 {name=p5 lab=T16}
-C {iopin.sym} -360 680 0 1 {name=p6 lab=T18}
+C {iopin.sym} -360 600 0 1 {name=p4 lab=VREFN}
+C {iopin.sym} -360 640 0 1 {name=p5 lab=T2}
+C {iopin.sym} -360 680 0 1 {name=p6 lab=T4}
 C {ipin.sym} 3180 650 0 0 {name=p7 lab=TRIM[0..4]}
-C {ipin.sym} -360 760 0 0 {name=p8 lab=P1}
+C {ipin.sym} -360 760 0 0 {name=p8 lab=BT1}
 C {ipin.sym} -360 800 0 0 {name=p9 lab=P1B}
 C {ipin.sym} -360 840 0 0 {name=p10 lab=P1D}
 C {ipin.sym} -360 880 0 0 {name=p11 lab=P1DB}
-C {ipin.sym} -360 920 0 0 {name=p12 lab=P2}
+C {ipin.sym} -360 920 0 0 {name=p12 lab=BT2}
 C {ipin.sym} -360 960 0 0 {name=p13 lab=P2B}
 C {ipin.sym} -360 1000 0 0 {name=p14 lab=P2D}
 C {ipin.sym} -360 1040 0 0 {name=p15 lab=P2DB}
@@ -31,9 +33,9 @@ C {iopin.sym} -360 1160 0 1 {name=p17 lab=AVSS}
 N 220 30 220 0 {lab=UP[0..4] bus=true}
 N 520 30 520 0 {lab=UP[0..4] bus=true}
 N 220 0 520 0 {lab=UP[0..4] bus=true}
-N 220 90 220 120 {lab=T16}
-N 520 90 520 120 {lab=T16}
-N 220 120 520 120 {lab=T16}
+N 220 90 220 120 {lab=T2}
+N 520 90 520 120 {lab=T2}
+N 220 120 520 120 {lab=T2}
 N 220 60 320 60 {lab=AVSS}
 N 520 60 620 60 {lab=AVDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 60 0 0 {name=MRPn[0:4]
@@ -68,7 +70,7 @@ C {lab_pin.sym} 180 60 0 0 {name=l1 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 480 60 0 0 {name=l2 sig_type=std_logic lab=P2DB}
 C {lab_pin.sym} 320 60 0 1 {name=l3 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 620 60 0 1 {name=l4 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 220 120 0 0 {name=l5 sig_type=std_logic lab=T16}
+C {lab_pin.sym} 220 120 0 0 {name=l5 sig_type=std_logic lab=T2}
 T {phase 2 to center tap} 150 140 0 0 0.25 0.25 {}
 
 N 520 0 820 0 {lab=UP[0..4] bus=true}
@@ -120,9 +122,9 @@ N 1120 120 1120 240 {lab=RP[0..4] bus=true}
 N 220 270 220 240 {lab=RP[0..4] bus=true}
 N 520 270 520 240 {lab=RP[0..4] bus=true}
 N 220 240 520 240 {lab=RP[0..4] bus=true}
-N 220 330 220 360 {lab=T18*4,T14 bus=true}
-N 520 330 520 360 {lab=T18*4,T14 bus=true}
-N 220 360 520 360 {lab=T18*4,T14 bus=true}
+N 220 330 220 360 {lab=T4*4,VREFN bus=true}
+N 520 330 520 360 {lab=T4*4,VREFN bus=true}
+N 220 360 520 360 {lab=T4*4,VREFN bus=true}
 N 220 300 320 300 {lab=AVSS}
 N 520 300 620 300 {lab=AVDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=MHPn[0:4]
@@ -157,17 +159,17 @@ C {lab_pin.sym} 180 300 0 0 {name=l11 sig_type=std_logic lab=B[0..4]}
 C {lab_pin.sym} 480 300 0 0 {name=l12 sig_type=std_logic lab=BB[0..4]}
 C {lab_pin.sym} 320 300 0 1 {name=l13 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 620 300 0 1 {name=l14 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 220 360 0 0 {name=l15 sig_type=std_logic lab=T18*4,T14}
-T {bit set, outer tap (T14 for the sign bit)} 150 380 0 0 0.25 0.25 {}
+C {lab_pin.sym} 220 360 0 0 {name=l15 sig_type=std_logic lab=T4*4,VREFN}
+T {bit set, outer tap (VREFN for the sign bit)} 150 380 0 0 0.25 0.25 {}
 
 N 520 240 820 240 {lab=RP[0..4] bus=true}
 C {lab_wire.sym} 700 240 0 0 {name=l16 sig_type=std_logic lab=RP[0..4]}
 N 820 270 820 240 {lab=RP[0..4] bus=true}
 N 1120 270 1120 240 {lab=RP[0..4] bus=true}
 N 820 240 1120 240 {lab=RP[0..4] bus=true}
-N 820 330 820 360 {lab=T16}
-N 1120 330 1120 360 {lab=T16}
-N 820 360 1120 360 {lab=T16}
+N 820 330 820 360 {lab=T2}
+N 1120 330 1120 360 {lab=T2}
+N 820 360 1120 360 {lab=T2}
 N 820 300 920 300 {lab=AVSS}
 N 1120 300 1220 300 {lab=AVDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MLPn[0:4]
@@ -202,7 +204,7 @@ C {lab_pin.sym} 780 300 0 0 {name=l17 sig_type=std_logic lab=BB[0..4]}
 C {lab_pin.sym} 1080 300 0 0 {name=l18 sig_type=std_logic lab=B[0..4]}
 C {lab_pin.sym} 920 300 0 1 {name=l19 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l20 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 820 360 0 0 {name=l21 sig_type=std_logic lab=T16}
+C {lab_pin.sym} 820 360 0 0 {name=l21 sig_type=std_logic lab=T2}
 T {bit clear, center tap} 750 380 0 0 0.25 0.25 {}
 
 N 1400 30 1400 0 {lab=TOPP}
@@ -298,7 +300,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2380 60 0 0 {name=l28 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 2380 60 0 0 {name=l28 sig_type=std_logic lab=BT1}
 C {lab_pin.sym} 2680 60 0 0 {name=l29 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 2520 60 0 1 {name=l30 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2820 60 0 1 {name=l31 sig_type=std_logic lab=AVDD}
@@ -342,7 +344,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 2980 60 0 0 {name=l33 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 2980 60 0 0 {name=l33 sig_type=std_logic lab=BT2}
 C {lab_pin.sym} 3280 60 0 0 {name=l34 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 3120 60 0 1 {name=l35 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3420 60 0 1 {name=l36 sig_type=std_logic lab=AVDD}
@@ -386,7 +388,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 4220 60 0 1 {name=l37 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 4220 60 0 1 {name=l37 sig_type=std_logic lab=BT2}
 C {lab_pin.sym} 3920 60 0 1 {name=l38 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 4080 60 0 0 {name=l39 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 3780 60 0 0 {name=l40 sig_type=std_logic lab=AVDD}
@@ -428,7 +430,7 @@ sa=0 sb=0 sd=0
 mult=1
 model=pfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 4820 60 0 1 {name=l41 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 4820 60 0 1 {name=l41 sig_type=std_logic lab=BT1}
 C {lab_pin.sym} 4520 60 0 1 {name=l42 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 4680 60 0 0 {name=l43 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 4380 60 0 0 {name=l44 sig_type=std_logic lab=AVDD}
@@ -533,9 +535,9 @@ N 6380 0 6680 0 {lab=UN[0..4] bus=true}
 N 6980 30 6980 0 {lab=UN[0..4] bus=true}
 N 6680 30 6680 0 {lab=UN[0..4] bus=true}
 N 6680 0 6980 0 {lab=UN[0..4] bus=true}
-N 6980 90 6980 120 {lab=T16}
-N 6680 90 6680 120 {lab=T16}
-N 6680 120 6980 120 {lab=T16}
+N 6980 90 6980 120 {lab=T2}
+N 6680 90 6680 120 {lab=T2}
+N 6680 120 6980 120 {lab=T2}
 N 6880 60 6980 60 {lab=AVSS}
 N 6580 60 6680 60 {lab=AVDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7000 60 0 1 {name=MRNn[0:4]
@@ -570,15 +572,15 @@ C {lab_pin.sym} 7020 60 0 1 {name=l57 sig_type=std_logic lab=P2D}
 C {lab_pin.sym} 6720 60 0 1 {name=l58 sig_type=std_logic lab=P2DB}
 C {lab_pin.sym} 6880 60 0 0 {name=l59 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 6580 60 0 0 {name=l60 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 6980 120 0 1 {name=l61 sig_type=std_logic lab=T16}
+C {lab_pin.sym} 6980 120 0 1 {name=l61 sig_type=std_logic lab=T2}
 
 N 6080 120 6080 240 {lab=RN[0..4] bus=true}
 N 6380 270 6380 240 {lab=RN[0..4] bus=true}
 N 6080 270 6080 240 {lab=RN[0..4] bus=true}
 N 6080 240 6380 240 {lab=RN[0..4] bus=true}
-N 6380 330 6380 360 {lab=T16}
-N 6080 330 6080 360 {lab=T16}
-N 6080 360 6380 360 {lab=T16}
+N 6380 330 6380 360 {lab=T2}
+N 6080 330 6080 360 {lab=T2}
+N 6080 360 6380 360 {lab=T2}
 N 6280 300 6380 300 {lab=AVSS}
 N 5980 300 6080 300 {lab=AVDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 6400 300 0 1 {name=MLNn[0:4]
@@ -613,16 +615,16 @@ C {lab_pin.sym} 6420 300 0 1 {name=l62 sig_type=std_logic lab=BB[0..4]}
 C {lab_pin.sym} 6120 300 0 1 {name=l63 sig_type=std_logic lab=B[0..4]}
 C {lab_pin.sym} 6280 300 0 0 {name=l64 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 5980 300 0 0 {name=l65 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 6380 360 0 1 {name=l66 sig_type=std_logic lab=T16}
+C {lab_pin.sym} 6380 360 0 1 {name=l66 sig_type=std_logic lab=T2}
 
 N 6380 240 6680 240 {lab=RN[0..4] bus=true}
 C {lab_wire.sym} 6620 240 0 0 {name=l67 sig_type=std_logic lab=RN[0..4]}
 N 6980 270 6980 240 {lab=RN[0..4] bus=true}
 N 6680 270 6680 240 {lab=RN[0..4] bus=true}
 N 6680 240 6980 240 {lab=RN[0..4] bus=true}
-N 6980 330 6980 360 {lab=T14*4,T18 bus=true}
-N 6680 330 6680 360 {lab=T14*4,T18 bus=true}
-N 6680 360 6980 360 {lab=T14*4,T18 bus=true}
+N 6980 330 6980 360 {lab=VREFN*4,T4 bus=true}
+N 6680 330 6680 360 {lab=VREFN*4,T4 bus=true}
+N 6680 360 6980 360 {lab=VREFN*4,T4 bus=true}
 N 6880 300 6980 300 {lab=AVSS}
 N 6580 300 6680 300 {lab=AVDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 7000 300 0 1 {name=MHNn[0:4]
@@ -657,7 +659,7 @@ C {lab_pin.sym} 7020 300 0 1 {name=l68 sig_type=std_logic lab=B[0..4]}
 C {lab_pin.sym} 6720 300 0 1 {name=l69 sig_type=std_logic lab=BB[0..4]}
 C {lab_pin.sym} 6880 300 0 0 {name=l70 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 6580 300 0 0 {name=l71 sig_type=std_logic lab=AVDD}
-C {lab_pin.sym} 6980 360 0 1 {name=l72 sig_type=std_logic lab=T14*4,T18}
+C {lab_pin.sym} 6980 360 0 1 {name=l72 sig_type=std_logic lab=VREFN*4,T4}
 
 N 3180 650 3260 650 {lab=TRIM[0..4] bus=true}
 N 3260 600 3260 650 {lab=TRIM[0..4] bus=true}

@@ -22,8 +22,26 @@ not finish moving within a phase. The whole-modulator benches pass at ss_cold
 because the loop's steps are small and the error is largely an offset (the
 dc_transfer row reads 0.50 % there, its worst corner).
 
-The fix is wider top-plate and input switches in dac1 and trim, or a larger
-gate drive for the top-plate switches, and ss_cold is now one of the int1
-configuration's corners so that the int1_settling row guards it. Until the
-switches are resized the row and the model's SNDR at ss_cold stand in
-signoff/pending.
+A transmission gate of nfet_01v8_lvt 2/0.15 and pfet_01v8 4/0.15 conducts
+in weak inversion from 0.8 to 1.1 V at that corner (217 kOhm at 0.9 V against
+1.6 kOhm at tt), because the two thresholds with body effect add up to more
+than the supply. Its resistance is then exponential in the thresholds, so
+widening alone would leave the settling to mismatch and temperature. Every
+switch that passes the input, VCM or an integrator output sits in that band,
+in dac1, trim, dac2 and the CMFB capacitors of both OTAs.
+
+The fix gives those NMOS gates a bootstrap cell each group (xschem
+bootstrap.sch). While its clock is low the cell charges a 390 fF capacitor to
+AVDD. While it is high the capacitor sits between the switch's source and its
+gate, so the gate drive is about 0.85 AVDD whatever the passed voltage, and no
+device sees more than AVDD across two terminals. int1 and int2 each hold six
+cells: the input sampling gates (INP and INN), the top-plate gates to VCM in
+both phases, and the CMFB gates that sample the OTA outputs. The trim no
+longer works around mid-rail. Its three levels moved from T14, T16 and T18
+(0.85, 0.9, 0.95 V) to VREFN, T2 and T4 (0.5, 0.55, 0.6 V), which keeps its 50 mV
+steps, lets its transmission gates conduct at every corner, and keeps its
+kicks off the comparators' taps.
+
+At ss_cold the schematic's int1_settling error fell from 23.9 mV to 0.79 uV
+(development run of the int1 configuration on the schematic), and a new int2
+settling bench gives 30.8 mV on the old switches and 0.16 uV on the new ones.

@@ -15,6 +15,12 @@ at 1.98 V. They fall back over about 3 ns. As P1 rises, the evaluation pulls
 them 0.74 V down. The input devices' gate-to-bulk voltage then exceeds the
 supply, and the fast swings cost Newton iterations at every corner.
 
-No fix is built yet. A clamp or a reset of the preamplifier outputs, or a
-smaller kick from the reset devices, is to be weighed against the quantizer
-rows, and the item stands in signoff/pending as comparator_preamp_kick.
+Each preamplifier output now carries a 290 fF MIM to AVDD, which divides the
+kick by its capacitance against the input devices' and keeps the load referred
+to the supply that the resistors hang from. The preamplifier settles in about
+25 ns behind it, within the 380 ns phase. In the stress bench's run at ff_cold
+the largest voltage that a preamplifier input device holds for 1 ns fell from
+2.58 to 2.05 V (gate to drain), against 1.98 V of AVDD, and the quantizer
+bench gives thresholds within 0.085 LSB at ff_cold over 20 samples
+(development runs). What is left stands in signoff/pending under
+comparator_preamp_kick.

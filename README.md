@@ -21,8 +21,8 @@ mismatch is shaped out of band.
 ```
 
 The leaf cells are xschem schematics in xschem/, and the levels above them are hand-written SPICE in spice/.
-The first integrator is drawn in Magic as one cell, int1, which places and routes ota1, dac1 and trim. Each of
-the four cells is one short script in layout/. The dac1 units are in common centroid with a ring of dummies,
+The first integrator is drawn in Magic as one cell, int1, which places and routes ota1, dac1, trim and six
+bootstrap cells. Each of the five cells is one short script in layout/. The dac1 units are in common centroid with a ring of dummies,
 both sides interleaved, and ota1's input pair is interdigitated with its halves mirrored about the array's axis.
 
 ![int1 layout](doc/int1_layout.png)
@@ -39,11 +39,12 @@ extracted int1 and the other cells at each corner and mismatch sample. The datas
 |------------|---------|
 | ota1       | two-stage Miller OTA, NMOS lvt input pair, 4 pF Miller capacitance a side, switched-capacitor CMFB |
 | ota2       | ota1 at about a third of its current |
-| dac1       | per side 8 sampling/DAC units and 16 integrating units of 0.5 pF, transmission-gate switches |
-| dac2       | per side 8 units of 100 fF, driven by the thermometer code |
-| trim       | signed 5-bit capacitor injector on the first integrator, 0.6 mV a step |
-| comparator | static preamplifier with a signal and a reference pair, StrongARM latch, NAND SR latch |
-| ladder     | 32 res_high_po units from VREFN to VREFP with 1.15 pF on every used tap |
+| dac1       | per side 8 sampling/DAC units and 16 integrating units of 0.5 pF, transmission-gate switches whose NMOS on the input and VCM take bootstrapped gates |
+| dac2       | per side 8 units of 100 fF, driven by the thermometer code, bootstrapped as dac1 |
+| bootstrap  | constant-VGS gate drive, about 0.85 AVDD above the passed node, six in each integrator |
+| trim       | signed 5-bit capacitor injector on the first integrator, 0.6 mV a step, switched between VREFN, T2 and T4 |
+| comparator | static preamplifier with a signal and a reference pair and 290 fF on each output, StrongARM latch, NAND SR latch |
+| ladder     | 32 res_high_po units from VREFN to VREFP with 1.15 pF on every used tap (eight thresholds and the trim's T2 and T4) |
 | bias       | NMOS diode on IBIAS, mirrored to both OTAs |
 | clockgen   | non-overlapping two-phase generator with delayed copies and switch drivers |
 | dwaio      | inverter buffers between the analog nets and the d_cosim bridges |
