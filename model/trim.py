@@ -55,13 +55,12 @@ def model_mean(program, folder, code):
     return spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
 
 
-def run():
-    run, temp, seed = common.corner()
-    if abs(temp - TRIM_TEMP) > 0.01:
-        raise MeasureError(f"the trim bench runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
+def trim_die(run, temp, seed):
+    """int1's block runs on this die at each temperature, the search at 27 C and the model means at
+    TRIM 0 and at the code found. Returns the figure lines, the code and the means before and after."""
+    lines = []
     base, figures, state = common.loop_parameters(run, temp, seed, dynamics=False)
-    for name, value in figures.items():
-        yield figure(name, round(value, 6))
+    lines += [figure(name, round(value, 6)) for name, value in figures.items()]
 
     # offset and trim steps of int1 at each temperature
     programs = {}
@@ -73,8 +72,8 @@ def run():
         folder = os.path.join(run["dir"], f"model_{label(degrees)}")
         os.makedirs(folder, exist_ok=True)
         programs[degrees] = (common.build(run, values, folder), folder)
-        yield figure(f"int1_offset_{label(degrees)}_uv", round(found["offset"] * 1e6, 2))
-        yield figure(f"int1_sign_step_{label(degrees)}_uv", round(found["trim"][-16] * 1e6, 2))
+        lines.append(figure(f"int1_offset_{label(degrees)}_uv", round(found["offset"] * 1e6, 2)))
+        lines.append(figure(f"int1_sign_step_{label(degrees)}_uv", round(found["trim"][-16] * 1e6, 2)))
 
     # each code's mean once, since the search and the readings share codes
     means = {}
@@ -88,6 +87,15 @@ def run():
     code, _ = search(lambda trial: mean_at(TRIM_TEMP, trial))
     before = {degrees: mean_at(degrees, 0) for degrees in TEMPERATURES}
     after = {degrees: mean_at(degrees, code) for degrees in TEMPERATURES}
+    return lines, code, before, after
+
+
+def run():
+    run, temp, seed = common.corner()
+    if abs(temp - TRIM_TEMP) > 0.01:
+        raise MeasureError(f"the trim bench runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
+    lines, code, before, after = trim_die(run, temp, seed)
+    yield from lines
 
     with open(os.path.join(run["dir"], "trim_offsets.csv"), "w", newline="") as stream:
         writer = csv.writer(stream)

@@ -7,8 +7,8 @@ import os
 from measure.bitstream import main
 from measure.waves import MeasureError, figure
 
-from . import common, int1_runs
-from .trim import TEMPERATURES, TRIM_TEMP, WEIGHTS, label, model_mean, search
+from . import common
+from .trim import TEMPERATURES, TRIM_TEMP, label, trim_die
 
 # supply of each process at its corner
 SUPPLIES = {"ss": 1.62, "ff": 1.98}
@@ -51,35 +51,8 @@ def run():
     if abs(temp - TRIM_TEMP) > 0.01:
         raise MeasureError(f"the trim over process runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
     settings(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_VDD"))
-    base, figures, state = common.loop_parameters(run, temp, seed, dynamics=False)
-    for name, value in figures.items():
-        yield figure(name, round(value, 6))
-
-    # int1 on this die at each temperature
-    programs = {}
-    for degrees in TEMPERATURES:
-        found = int1_runs.offset_and_trim(run, degrees, a1=figures["a1_netlist"], name=f"model_int1_offset_{label(degrees)}",
-                                          state=state if degrees == TRIM_TEMP else None)
-        steps = [found["trim"][weight] for weight in WEIGHTS]
-        values = dict(base, offset=found["offset"], trim_step=steps, kelvin=degrees + 273.15)
-        folder = os.path.join(run["dir"], f"model_{label(degrees)}")
-        os.makedirs(folder, exist_ok=True)
-        programs[degrees] = (common.build(run, values, folder), folder)
-        yield figure(f"int1_offset_{label(degrees)}_uv", round(found["offset"] * 1e6, 2))
-        yield figure(f"int1_sign_step_{label(degrees)}_uv", round(found["trim"][-16] * 1e6, 2))
-
-    # each code's mean once
-    means = {}
-
-    def mean_at(degrees, code):
-        if (degrees, code) not in means:
-            means[degrees, code] = model_mean(*programs[degrees], code)
-        return means[degrees, code]
-
-    # search at 27 C, then the same code at -40 and 105 C
-    code, _ = search(lambda trial: mean_at(TRIM_TEMP, trial))
-    before = {degrees: mean_at(degrees, 0) for degrees in TEMPERATURES}
-    after = {degrees: mean_at(degrees, code) for degrees in TEMPERATURES}
+    lines, code, before, after = trim_die(run, temp, seed)
+    yield from lines
     worst, worst_temp = worst_after(after)
 
     # model figures
