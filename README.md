@@ -52,49 +52,50 @@ extracted int1 and the other cells at each corner and mismatch sample. The datas
 ## 2. Results
 
 The table follows the datasheet (doc/datasheet.rst, section 5), where every row, its margin and the project's own
-rows are listed. Each figure comes from the CI run of 2026-12-24 on commit e14e9b3, which ran `signoff run` whole on
-signoff/int1.toml and signoff/labdsm.toml on a clean clone. "int1 extracted" means the whole modulator with int1 from
-its Magic extraction, and "model" the real-number model parameterised from block runs of that extraction at the same
-corner and sample. The worst value is over tt, ss_hot, ss_cold and ff_cold and over the mismatch samples of the row.
+rows are listed. The rows that the switch rework (bootstrapped gates, the trim at the foot of the ladder, hold
+capacitors on the comparator preamplifiers) changes give the figures of runs on commit d23ee3d or 95f1b77, named in
+the last column: "CI 95f1b77" is the signoff/int1.toml part of the CI run of 95f1b77 on a clean clone, and "dev" a
+development run of the named bench on d23ee3d. The other rows come from the CI run of e14e9b3, on the tree before the
+rework, and are marked "CI e14e9b3". "int1 extracted" means the whole modulator with int1 from its Magic extraction,
+and "model" the real-number model parameterised from block runs of that extraction at the same corner and sample.
 
-| figure                                   | limit        | worst       | at                | source          |
-|------------------------------------------|--------------|-------------|-------------------|-----------------|
-| SNDR, -6 dBFS at 1.5 kHz, with DWA       | >= 80 dB     | 51.4 dB     | ss_cold           | model           |
-| SNDR at tt, ss_hot and ff_cold           | >= 80 dB     | 84.5 dB     | ss_hot            | model           |
-| supply spur, 20 mV at 1 kHz on AVDD      | <= -70 dBFS  | -62.8 dBFS  | ss_cold sample 3  | model           |
-| supply spur at tt, ss_hot and ff_cold    | <= -70 dBFS  | -99.8 dBFS  | ff_cold           | model           |
-| offset after the 27 C trim               | <= 1 mV      | 0.39 mV     | tt sample 7       | model           |
-| model against transistors, DC mean       | <= 1 % FS    | 0.25 %      | tt, -0.48 V       | model, int1 extracted |
-| DC transfer error over 100 cycles        | <= 1 % FS    | 0.25 %      | tt, +0.04 V       | int1 extracted  |
-| sine SINAD, -6 dBFS at 6.4 kHz           | >= 60 dB     | 79.4 dB     | tt                | int1 extracted  |
-| start-up after the supply ramp           | <= 50 cycles | 12 cycles   | ss_cold           | int1 extracted  |
-| total power                              | <= 1300 uW   | 599 uW      | tt                | int1 extracted  |
-| ota1 DC gain with its integrator load    | >= 60 dB     | 67.9 dB     | ss_cold           | ota1 extracted  |
-| ota1 phase margin                        | >= 60 deg    | 81.1 deg    | tt                | ota1 extracted  |
-| ota1 PSRR at DC, 20 samples              | >= 50 dB     | 69.2 dB     | ss_cold sample 17 | ota1 extracted  |
-| ota2 phase margin                        | >= 60 deg    | 83.7 deg    | tt                | schematic       |
-| quantizer threshold error, 20 samples    | <= 0.25 LSB  | 0.095 LSB   | ff_cold sample 3  | schematic       |
-| DWA bench, reset tests, route violations | 0            | 0           |                   | Icarus, OpenROAD |
-| DWA setup and hold slack, 5 % derate     | >= 0 ns      | 2.21, 0.21 ns | ss_n40C_1v60, ff_n40C_1v95 | OpenROAD |
-| loop decisions against int2's output     | 0 codes      | 0           | every corner      | int1 extracted  |
-| int1 settling error, 0.8 V steps         | <= 49 uV     | 23.9 mV     | ss_cold           | int1 extracted  |
-| ladder taps at the strobe                | <= 1 mV      | 1.90 mV     | ff_cold, +0.04 V  | int1 extracted  |
+| figure                                   | limit        | worst       | at                | source          | run |
+|------------------------------------------|--------------|-------------|-------------------|-----------------|-----|
+| SNDR, -6 dBFS at 1.5 kHz, with DWA       | >= 80 dB     | 79.25 dB    | ff_cold           | model           | dev, sndr at four corners |
+| SNDR at tt, ss_hot and ss_cold           | >= 80 dB     | 82.2 dB     | tt                | model           | dev |
+| supply spur, 20 mV at 1 kHz on AVDD      | <= -70 dBFS  | -102.5 dBFS | ss_cold sample 2  | model           | dev, 2 samples at ss_cold |
+| offset after the 27 C trim on ss and ff  | <= 1 mV      | 0.43 mV     | ff sample 2       | model           | dev, 2 samples each |
+| offset after the 27 C trim               | <= 1 mV      | 0.39 mV     | tt sample 7       | model           | CI e14e9b3 |
+| model against transistors, DC mean       | <= 1 % FS    | 0.25 %      | tt, -0.48 V       | model, int1 extracted | CI e14e9b3 |
+| DC transfer error over 100 cycles        | <= 1 % FS    | 0.25 %      | tt, +0.04 V       | int1 extracted  | CI e14e9b3 |
+| sine SINAD, -6 dBFS at 6.4 kHz           | >= 60 dB     | 79.4 dB     | tt                | int1 extracted  | CI e14e9b3 |
+| start-up after the supply ramp           | <= 50 cycles | 12 cycles   | ss_cold           | int1 extracted  | CI e14e9b3 |
+| total power                              | <= 1300 uW   | 599 uW      | tt                | int1 extracted  | CI e14e9b3 |
+| ota1 DC gain with its integrator load    | >= 60 dB     | 67.9 dB     | ss_cold           | ota1 extracted  | CI e14e9b3 |
+| ota1 phase margin                        | >= 60 deg    | 81.1 deg    | tt                | ota1 extracted  | CI e14e9b3 |
+| ota1 PSRR at DC, 20 samples              | >= 50 dB     | 69.2 dB     | ss_cold sample 17 | ota1 extracted  | CI e14e9b3 |
+| ota2 phase margin                        | >= 60 deg    | 83.7 deg    | tt                | schematic       | CI e14e9b3 |
+| quantizer threshold error, 20 samples    | <= 0.25 LSB  | 0.085 LSB   | ff_cold sample 11 | schematic       | dev, tt and ff_cold |
+| DWA bench, reset tests, route violations | 0            | 0           |                   | Icarus, OpenROAD | CI e14e9b3 |
+| DWA setup and hold slack, 5 % derate     | >= 0 ns      | 2.21, 0.21 ns | ss_n40C_1v60, ff_n40C_1v95 | OpenROAD | CI e14e9b3 |
+| int1 settling error, 0.8 V steps         | <= 49 uV     | 2.50 uV     | ss_cold           | int1 extracted  | CI 95f1b77 |
+| int1 tracking, quarter-length phase 1    | <= 49 uV     | 411 uV      | ff_cold           | int1 extracted  | CI 95f1b77 |
+| int2 settling error, 0.4 V steps         | <= 1000 uV   | 0.16 uV     | ss_cold           | schematic       | dev |
+| ladder taps at the strobe                | <= 1 mV      | 1.45 mV     | tt, +0.04 V       | int1 extracted  | dev, dcsteps at tt |
+| device voltage held 1 ns, less AVDD      | <= 10 mV     | 235 mV      | ff_cold           | int1 extracted  | dev, two stress runs (signoff/pending) |
 
-The model's SNDR is 84.5 to 86.2 dB at tt, ss_hot and ff_cold with DWA, and 79.2 to 79.5 dB with DWA held off, which
-leaves the dac1 mismatch harmonics in the band. The 86 dB stretch is reached at ff_cold alone. Four planted faults are
-caught: ota1's Miller capacitors ahead of their nulling resistors (ota1_stability), a dac1 bottom plate on the wrong
-switch net (LVS of dac1), the negative-weight trim unit on the positive tap (trim_bit_weights, 200 % against 2 %) and a
-pointer that advances by one less than the code (dwa_bench).
+The bootstrapped switches close the rows that ss_cold missed before: int1's settling error there fell from 23.9 mV to
+2.5 uV, the model's SNDR from 51.4 to 84.4 dB and its supply spur from -62.8 to -102.5 dBFS (doc/failures/
+dac1-switches-ss-cold.rst). The model itself was rebuilt at the same time (datasheet, section 10), and with it the
+SNDR at ff_cold is 79.25 dB, because int2's block runs there give sampling errors of several millivolts. Four planted
+faults are caught in the CI run of e14e9b3: ota1's Miller capacitors ahead of their nulling resistors
+(ota1_stability), a dac1 bottom plate on the wrong switch net (LVS of dac1, caught again in the CI run of 95f1b77),
+the negative-weight trim unit on the positive tap (trim_bit_weights) and a pointer that advances by one less than the
+code (dwa_bench).
 
-The DWA logic resets to the mid code (SEL 00001111, DOUT 4), so dac1 feeds back zero until the first code, and the
-start-up figure counts until both integrators' differential outputs stay inside +-1.0 V, both common modes within
-20 mV of VCM, and a 31-cycle triangular mean of DOUT within 1 % of full scale of the input. At ss_cold the dac1 and
-trim transmission gates are nearly off at mid-rail, so int1 misses its settling row there, and the model, which takes
-int1's sampling from block runs at that corner, misses the SNDR and supply-spur rows there. The ladder taps are 1.1 to
-1.9 mV from their divider values at the strobe, against 1 mV, with the kick common to each comparator's pair of taps.
-These rows stand in signoff/pending with their causes (doc/failures/dac1-switches-ss-cold.rst), and both
-configurations end in SIGNOFF OPEN. The review of the first complete build (doc/design_review.rst, section 6) and the
-review of the DWA top and the model (section 5) list what else is open.
+The rows that miss stand in signoff/pending with their causes and attempts, and both configurations end in SIGNOFF
+OPEN. The review of the first complete build (doc/design_review.rst, section 6) and the review of the DWA top and the
+model (section 5) list what else is open.
 
 ## 3. Simulation cost
 
@@ -104,6 +105,14 @@ gave 6.7 s, and a profile of the deck of 205a868 gave 588 points. CI took 2,994 
 30 minutes and 200 core-minutes. Of that, the whole-modulator transistor decks took about 200 core-minutes: dcsteps
 109 (12 runs), startup 53, sine 25 and cmfb_step 11. The ff_cold runs cost about twice the iterations of tt. Both
 misses stand in signoff/pending (whole_modulator_cost, ci_time).
+
+The switch rework adds benches to CI. The stress bench keeps every node of a 40-cycle start-up at ff_cold and took
+797 CPU s of analysis with int1 schematic and 1,218 s with it extracted (development runs); its raw file is about
+1.3 GB. The trim_process bench trims 20 samples on ss and ff at 27 C at about 90 and 130 CPU s a
+sample, about 74 core-minutes in all. int2_settling takes about a minute a corner, and int1_settling is two long
+cycles longer for the tracking row. The model benches' block runs grew with the nine-level fit, the memory runs and
+int2's and the clock generator's runs, by 34 to 39 % for sndr and 3 to 9 % for supply_spur, trim and trim_steps at
+tt (development runs on b0611db with the new model).
 
 At the default reltol a StrongARM can go from reset to a full decision inside one time step and land on the wrong side,
 because ngspice's truncation check scales its tolerance with the node current and so passes the jump. The decks used
