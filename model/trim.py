@@ -55,6 +55,15 @@ def model_mean(program, folder, code):
     return spectrum.sinc3_mean(dac_volts(codes), DECIMATION)
 
 
+def trim_corner(what):
+    """The run, temperature and seed of the sign-off's corner, which must be at TRIM_TEMP; what
+    names the bench in the failure."""
+    run, temp, seed = common.corner()
+    if abs(temp - TRIM_TEMP) > 0.01:
+        raise MeasureError(f"{what} at {TRIM_TEMP:g} C, not at {temp:g} C")
+    return run, temp, seed
+
+
 def trim_die(run, temp, seed):
     """int1's block runs on this die at each temperature, the search at 27 C and the model means at
     TRIM 0 and at the code found. Returns the figure lines, the code and the means before and after."""
@@ -91,9 +100,7 @@ def trim_die(run, temp, seed):
 
 
 def run():
-    run, temp, seed = common.corner()
-    if abs(temp - TRIM_TEMP) > 0.01:
-        raise MeasureError(f"the trim bench runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
+    run, temp, seed = trim_corner("the trim bench steps the other temperatures itself and runs")
     lines, code, before, after = trim_die(run, temp, seed)
     yield from lines
 

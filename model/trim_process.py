@@ -7,8 +7,7 @@ import os
 from measure.bitstream import main
 from measure.waves import MeasureError, figure
 
-from . import common
-from .trim import TEMPERATURES, TRIM_TEMP, label, trim_die
+from .trim import TEMPERATURES, label, trim_corner, trim_die
 
 # supply of each process at its corner
 SUPPLIES = {"ss": 1.62, "ff": 1.98}
@@ -47,9 +46,7 @@ def worst_after(after):
 
 
 def run():
-    run, temp, seed = common.corner()
-    if abs(temp - TRIM_TEMP) > 0.01:
-        raise MeasureError(f"the trim over process runs at {TRIM_TEMP:g} C and steps the others itself, not at {temp:g} C")
+    run, temp, seed = trim_corner("the trim over process steps the other temperatures itself and runs")
     settings(os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_VDD"))
     lines, code, before, after = trim_die(run, temp, seed)
     yield from lines

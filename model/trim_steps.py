@@ -7,7 +7,7 @@ from measure.bitstream import main
 from measure.waves import MeasureError, figure
 
 from . import common, int1_runs
-from .trim import TRIM_TEMP, model_mean
+from .trim import model_mean, trim_corner
 
 # design step of one trim code, input-referred
 STEP = 0.6e-3
@@ -47,9 +47,7 @@ def trim_range(means):
 
 
 def run():
-    run, temp, seed = common.corner()
-    if abs(temp - TRIM_TEMP) > 0.01:
-        raise MeasureError(f"the trim steps are read at {TRIM_TEMP:g} C, not at {temp:g} C")
+    run, temp, seed = trim_corner("the trim steps are read")
     base, figures, state = common.loop_parameters(run, temp, seed, dynamics=False)
 
     # int1's offset and trim steps at 27 C
