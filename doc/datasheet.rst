@@ -86,8 +86,8 @@ lag of the delayed copies             3 to 8 ns                   clock_delayed_
 DOUT valid after the fall of phase 1  < 100 ns                    dwa_setup_slack
 SEL valid after the fall of phase 1   < 5 ns                      dwa_setup_slack
 latency from a strobe to DOUT         half a clock cycle
-RST_N release to the first rotation   2 falling edges of phase 1
-DWA_EN change to its effect           2 falling edges of phase 1
+RST_N release to the first rotation   3 falling edges of phase 1
+DWA_EN change to its effect           3 falling edges of phase 1
 ====================================  ==========================  ==================
 
 RST_N asserts at once and is released through a two-register synchroniser on
@@ -105,8 +105,10 @@ for a DC input Vin in volts.
 The figures below come from three sources, named in the last column. "CI
 e14e9b3" is the CI run of 2026-12-24 on commit e14e9b3, on the tree before the
 switch rework, which ran `signoff run` whole on signoff/labdsm.toml and
-signoff/int1.toml on a clean clone; it stands for the rows that the rework
-does not change. "CI 95f1b77" is the signoff/int1.toml part of the CI run of
+signoff/int1.toml on a clean clone. Its whole-modulator rows (DC transfer,
+model against transistors, sine, start-up, power) come from the tree before
+the rework, circuit and model both, and were not run on the reworked tree
+for this table. "CI 95f1b77" is the signoff/int1.toml part of the CI run of
 95f1b77 on a clean clone. "dev" is a development run of the row's bench on
 d23ee3d, which holds the same circuits, at the corners and samples given. Each
 row gives the worst value over the corners tt (1.8 V, 27 C), ss_hot (1.62 V,
@@ -208,11 +210,11 @@ run once, at 27 C:
 1. The input is shorted to VCM.
 2. For each trial code, at least 4,096 cycles of DOUT are passed through a
    sinc-cubed decimator of length 32 and the decimated output is averaged.
-3. The code is found by a binary search on the sign of that mean, from the
-   sign bit down: a bit is kept when the mean at the trial code is not above
-   zero.
-4. The final code and the code above it are both averaged, and the one with
-   the smaller mean is kept.
+3. The code is found by a binary search on the offset-binary code (TRIM[4]
+   inverted, so the first trial is code 0), from its top bit down. A bit is
+   kept when the mean at the trial code is not above zero.
+4. The final code and the code above it are both averaged, and the one whose
+   mean is nearer zero is kept.
 
 The trim bench runs this procedure on the model for 20 fixed-seed mismatch
 samples of the extracted int1, whose offset and trim steps come from int1

@@ -56,7 +56,9 @@ rows are listed. The rows that the switch rework (bootstrapped gates, the trim a
 capacitors on the comparator preamplifiers) changes give the figures of runs on commit d23ee3d or 95f1b77, named in
 the last column: "CI 95f1b77" is the signoff/int1.toml part of the CI run of 95f1b77 on a clean clone, and "dev" a
 development run of the named bench on d23ee3d. The other rows come from the CI run of e14e9b3, on the tree before the
-rework, and are marked "CI e14e9b3". "int1 extracted" means the whole modulator with int1 from its Magic extraction,
+rework, and are marked "CI e14e9b3". Its whole-modulator rows (DC transfer, model against transistors, sine,
+start-up, power) come from the tree before the rework, circuit and model both, and were not run on the reworked tree
+for this table. "int1 extracted" means the whole modulator with int1 from its Magic extraction,
 and "model" the real-number model parameterised from block runs of that extraction at the same corner and sample.
 
 | figure                                   | limit        | worst       | at                | source          | run |
