@@ -105,8 +105,9 @@ The tt sine run of the CI run above simulated 1,111 kit devices at 3.72 CPU seco
 clock cycle (1,237 Newton iterations), from ngspice's rusage, against the plan's budget of 3 s. The CI run of 57ad393
 gave 6.7 s, and a profile of the deck of 205a868 gave 588 points. CI took 2,994 s wall on this machine's 8 cores and 356 core-minutes, against
 30 minutes and 200 core-minutes. Of that, the whole-modulator transistor decks took about 200 core-minutes: dcsteps
-109 (12 runs), startup 53, sine 25 and cmfb_step 11. The ff_cold runs cost about twice the iterations of tt. Both
-misses stand in signoff/pending (whole_modulator_cost, ci_time).
+109 (12 runs), startup 53, sine 25 and cmfb_step 11. The ff_cold runs cost about twice the iterations of tt. After
+the switch rework, the CI run of e4c330d on a clean clone took 6,008 s wall and 736 core-minutes. Both misses stand
+in signoff/pending (whole_modulator_cost, ci_time).
 
 The switch rework adds benches to CI. The stress bench keeps every node of a 40-cycle start-up at ff_cold and took
 797 CPU s of analysis with int1 schematic and 1,218 s with it extracted (development runs); its raw file is about
